@@ -1,0 +1,110 @@
+#!/usr/bin/env tclsh
+# Whole-modulator conversion bench
+
+set root [pwd]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts deck.tcl]
+
+set warmup 16
+set record 256
+set ratio 128
+set clocks [expr {$warmup + $record}]
+
+if {[catch {
+    set folder [deck::env SIGNOFF_DIR]
+    set header [deck::env SIGNOFF_HEADER]
+    set netlist [deck::env SIGNOFF_NETLIST]
+    set vin [deck::env SIGNOFF_VIN]
+    if {![string is double -strict $vin] || abs($vin) > 1.0} { error "input $vin V is not a number within full scale" }
+    set top [file join $root build wired kowsig.sp]
+    if {![file readable $top]} { error "no $top: run make wired" }
+
+    # write the deck
+    puts "modulator: vin = $vin V, $clocks clocks at $env(SIGNOFF_CORNER)"
+    set stop [deck::stop_time $clocks]
+    set data [file join $folder modulator.dat]
+    set text "* modulator at vin = $vin V\n.include \"$header\"\n.include \"$netlist\"\n.include \"$top\"\n"
+    append text [deck::sources]
+    append text "
+* input through 500 ohm a side, common mode 0.5 V
+vinp input_p 0 [expr {0.5 + $vin / 2}]
+rinp input_p inp 500
+vinn input_n 0 [expr {0.5 - $vin / 2}]
+rinn input_n inn 500
+
+* test, stimulus and trim pins held low by their drivers
+vlow low 0 0
+rtest low test_en 50
+rsta low stim_a 50
+rstb low stim_b 50
+rtrim0 low trim0 50
+rtrim1 low trim1 50
+rtrim2 low trim2 50
+rtrim3 low trim3 50
+rtrim4 low trim4 50
+rtrim5 low trim5 50
+
+xdut vdda 0 vddd inp inn vref vreft clk test_en stim_a stim_b trim0 trim1 trim2 trim3 trim4 trim5 bs kowsig
+cbs bs 0 10f
+
+.save v(bs) v(xdut.out1p) v(xdut.out1n) i(vsupply) i(vreference)
+.tran 10n $stop uic
+.control
+* power up at a tight tolerance, then relax it for the record
+option reltol=1e-4
+stop when time = 2u
+run
+option reltol=@RELTOL@
+resume
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata $data v(bs) v(xdut.out1p) v(xdut.out1n) i(vsupply) i(vreference)
+.endc
+.end
+"
+    # simulate, once more with a tighter tolerance if the first run stalls
+    set started [clock milliseconds]
+    set deck [file join $folder modulator.sp]
+    set log [file join $folder modulator.log]
+    deck::write $deck [string map {@RELTOL@ 5e-4} $text]
+    if {[catch {deck::run_batch $deck $log} failure]} {
+        if {![string match "*imestep too small*" $failure]} { error $failure }
+        puts "modulator: $failure"
+        puts "modulator: running again with reltol 2e-4"
+        file rename -force $log [file join $folder modulator_first.log]
+        deck::write $deck [string map {@RELTOL@ 2e-4} $text]
+        deck::run_batch $deck $log
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    puts "modulator: ngspice took [format %.0f $seconds] s"
+
+    # decimate the bitstream
+    set columns [measure::read_wrdata $data]
+    set times [measure::column $columns time]
+    set levels [measure::sample $times [measure::column $columns v(bs)] [deck::bit_instants $warmup $record]]
+    set bits [measure::bits $levels [expr {$env(SIGNOFF_VDDD) / 2.0}]]
+    set estimate [measure::mean [measure::sinc2 $bits $ratio]]
+    set error_mv [expr {abs($estimate - $vin) * 1000}]
+
+    # average the power while converting
+    set from [lindex [deck::hold_instants $warmup 1] 0]
+    set to [lindex [deck::hold_instants [expr {$clocks - 1}] 1] 0]
+    set analog [measure::power $times [measure::column $columns i(vsupply)] $env(SIGNOFF_VDD) $from $to]
+    set reference [measure::power $times [measure::column $columns i(vreference)] 1.0 $from $to]
+
+    # integrator 1 swing over the 128 clocks after the warm-up
+    set outp [measure::sample $times [measure::column $columns v(xdut.out1p)] [deck::hold_instants $warmup 128]]
+    set outn [measure::sample $times [measure::column $columns v(xdut.out1n)] [deck::hold_instants $warmup 128]]
+    set swing {}
+    foreach p $outp n $outn { lappend swing [expr {$p - $n}] }
+
+    puts "modulator: decimated [format %.4f $estimate] V against [format %.4f $vin] V"
+    puts "modulator: power from VDDA [format %.3f [expr {$analog * 1e3}]] mW, from the references [format %.3f [expr {$reference * 1e3}]] mW"
+    puts "modulator: integrator 1 rms swing [format %.1f [expr {[measure::rms_ac $swing] * 1e3}]] mV differential"
+    puts "dc_error_mv = [format %.4f $error_mv]"
+    puts "power_mw = [format %.4f [expr {($analog + $reference) * 1e3}]]"
+} message]} {
+    puts stderr "modulator: $message"
+    exit 1
+}

@@ -1,0 +1,366 @@
+Kowsig OTA1 gain and loop stability in place, both clock phases
+
+* supplies and references
+vdda supply 0 {vdd}
+rdda supply VDDA 1
+vssa VSSA 0 0
+vref refsrc 0 1
+rref refsrc VREF 10
+cref VREF VSSA 100n
+rreft refsrc VREFT 10
+creft VREFT VSSA 100n
+
+* input at zero, common mode 0.5 V
+vin insrc 0 0.5
+rinp insrc INP 500
+rinn insrc INN 500
+
+* clock phases and DAC bit through 50 ohm, the dc value holds the phase chosen by hold1
+.param hold1=1
+vph1 ph1s 0 dc {vdd*hold1} pulse(0 {vdd} 4n 1n 1n 184n 390.625n)
+vph1b ph1bs 0 dc {vdd*(1-hold1)} pulse({vdd} 0 4n 1n 1n 184n 390.625n)
+vph1e ph1es 0 dc {vdd*hold1} pulse(0 {vdd} 4n 1n 1n 181n 390.625n)
+vph1eb ph1ebs 0 dc {vdd*(1-hold1)} pulse({vdd} 0 4n 1n 1n 181n 390.625n)
+vph2 ph2s 0 dc {vdd*(1-hold1)} pulse(0 {vdd} 199.3125n 1n 1n 184n 390.625n)
+vph2b ph2bs 0 dc {vdd*hold1} pulse({vdd} 0 199.3125n 1n 1n 184n 390.625n)
+vph2e ph2es 0 dc {vdd*(1-hold1)} pulse(0 {vdd} 199.3125n 1n 1n 181n 390.625n)
+vph2eb ph2ebs 0 dc {vdd*hold1} pulse({vdd} 0 199.3125n 1n 1n 181n 390.625n)
+vstrobe strobes 0 dc {vdd*hold1} pulse(0 {vdd} 6n 1n 1n 180n 390.625n)
+vy ys 0 dc {vdd} pulse(0 {vdd} 99n 1n 1n 389.625n 781.25n)
+vyb ybs 0 dc 0 pulse({vdd} 0 99n 1n 1n 389.625n 781.25n)
+rph1 ph1s PH1 50
+rph1b ph1bs PH1B 50
+rph1e ph1es PH1E 50
+rph1eb ph1ebs PH1EB 50
+rph2 ph2s PH2 50
+rph2b ph2bs PH2B 50
+rph2e ph2es PH2E 50
+rph2eb ph2ebs PH2EB 50
+rstrobe strobes STROBE 50
+ry ys Y 50
+ryb ybs YB 50
+
+* logic pins low: normal mode, trim code 0
+vlow lowsrc 0 0
+rtest lowsrc TEST 50
+rsta lowsrc STA 50
+rstb lowsrc STB 50
+rtrim0 lowsrc T0 50
+rtrim1 lowsrc T1 50
+rtrim2 lowsrc T2 50
+rtrim3 lowsrc T3 50
+rtrim4 lowsrc T4 50
+rtrim5 lowsrc T5 50
+
+* bias block
+xbias VDDA VSSA IB1 IB2 VCMO bias
+
+* integrator 1 opened between its OTA, its CMFB and its network
+.include "$ROOT/build/wired/integ1.sp"
+xota VDDA VSSA IB1 gn gp OUTP OUTN cmg VBN integ1_ota
+xcmfb VDDA VSSA OUTP OUTN VCMO VBN cmn PH1 PH1B PH2 PH2B integ1_cmfb
+xnet VDDA VSSA INP INN VREF VREFT VCMI PH1 PH1B PH1E PH2 PH2B PH2E Y YB TEST STA STB
++ T0 T1 T2 T3 T4 T5 SUMP SUMN OUTP OUTN integ1_net
+
+* next stages
+xload VDDA VSSA OUTP OUTN VREF VCMI VCMO IB2 PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
++ Y YB OUT2P OUT2N integ2
+xcomp VDDA VSSA OUT2P OUT2N STROBE cy cyb comparator
+
+* differential probe at the summing nodes
+vdp gp SUMP dc 0 ac 0
+vdn gn SUMN dc 0 ac 0
+idp 0 gp dc 0 ac 0
+idn 0 gn dc 0 ac 0
+
+* common-mode probe at the CMFB control node
+vcm cmg cmn dc 0 ac 0
+icm 0 cmg dc 0 ac 0
+
+* DC paths for the capacitor-only nodes
+* Each tie runs from the OTA output through a source and rtie, so the
+* operating point keeps the DC feedback that the capacitors give. A tie to a
+* fixed level would leave the common mode at the open-loop gain of the sinks
+* and rail the outputs. Ties of 10 Gohm and more stall Newton next to the
+* 55 mohm series resistor inside every cap_cmim, so the held phases use
+* 1 Gohm, and the switching transient starts from 100 Mohm, which its first
+* operating point needs. The ties do not enter the gain figure, which is the
+* OTA's own output over input, nor the crossovers above 1 MHz. swing moves
+* both summing-node ties in opposite directions and so sweeps the
+* differential output for the gain curve.
+.param rtie=100e6
+.param tie_sp={vdd/2-0.5} tie_sn={vdd/2-0.5} tie_cm={vdd/2-0.8}
+.param tie2_sp={vdd/2-0.5} tie2_sn={vdd/2-0.5} tie2_cm={vdd/2-0.8}
+vswing swing 0 dc 0
+btsp OUTP tsp v={tie_sp + tie_test} + v(swing)
+rtsp tsp SUMP {rtie}
+btsn OUTN tsn v={tie_sn} - v(swing)
+rtsn tsn SUMN {rtie}
+vtcp OUTP tcp dc {tie_cm}
+rtcp tcp cmn {2*rtie}
+vtcn OUTN tcn dc {tie_cm}
+rtcn tcn cmn {2*rtie}
+vt2sp OUT2P t2sp dc {tie2_sp}
+rt2sp t2sp xload.sump {rtie}
+vt2sn OUT2N t2sn dc {tie2_sn}
+rt2sn t2sn xload.sumn {rtie}
+vt2cp OUT2P t2cp dc {tie2_cm}
+rt2cp t2cp xload.cmfb {2*rtie}
+vt2cn OUT2N t2cn dc {tie2_cm}
+rt2cn t2cn xload.cmfb {2*rtie}
+
+
+* starting guesses for the operating point
+.param guess_op={vdd/2} guess_on={vdd/2} guess_sp=0.5 guess_sn=0.5 guess_cm=0.8 comp_y=1
+.nodeset v(OUTP)={guess_op} v(OUTN)={guess_on} v(SUMP)={guess_sp} v(SUMN)={guess_sn}
++ v(gp)={guess_sp} v(gn)={guess_sn} v(cmn)={guess_cm} v(cmg)={guess_cm}
++ v(OUT2P)={vdd/2} v(OUT2N)={vdd/2} v(xload.sump)=0.5 v(xload.sumn)=0.5 v(xload.cmfb)=0.8
++ v(xbias.vn)=0.9 v(xbias.vp)={vdd-1} v(IB1)={vdd-0.87} v(VBN)=0.8
++ v(xota.foldp)=0.31 v(xota.foldn)=0.31 v(xota.tail)={vdd-1.38} v(xota.loadp)={vdd-0.3}
++ v(xota.loadn)={vdd-0.3} v(xota.nbc)=1.2 v(xota.pbc)={vdd-1.3}
++ v(xcomp.latn)={vdd*(1-hold1*comp_y)} v(xcomp.latp)={vdd*(1-hold1*(1-comp_y))}
++ v(cy)={vdd*comp_y} v(cyb)={vdd*(1-comp_y)}
+
+* 50 mV offset on one tie, for the test of the tie check
+.param tie_test=0
+
+.control
+save OUTP OUTN SUMP SUMN gp gn cmn cmg OUT2P OUT2N xload.sump xload.sumn xload.cmfb
++ i(vdp) i(vdn) i(vcm)
+* switching transient, eight clocks
+echo "progress: switching transient"
+tran 0.5n 3114n 0 2n
+set tranplot = "$curplot"
+
+foreach phase 1 2
+
+  * sample every tied node late in the phase
+  setplot $tranplot
+  if $phase = 1
+    let tsample = 7 * 390.625e-9 + 180e-9
+  else
+    let tsample = 7 * 390.625e-9 + 378e-9
+  end
+  let sp = 1e99
+  let sn = 1e99
+  let cm = 1e99
+  let op_ = 1e99
+  let on_ = 1e99
+  let sp2 = 1e99
+  let sn2 = 1e99
+  let cm2 = 1e99
+  let op2 = 1e99
+  let on2 = 1e99
+  meas tran sp find v(SUMP) at=tsample
+  meas tran sn find v(SUMN) at=tsample
+  meas tran cm find v(cmn) at=tsample
+  meas tran op_ find v(OUTP) at=tsample
+  meas tran on_ find v(OUTN) at=tsample
+  meas tran sp2 find v(xload.sump) at=tsample
+  meas tran sn2 find v(xload.sumn) at=tsample
+  meas tran cm2 find v(xload.cmfb) at=tsample
+  meas tran op2 find v(OUT2P) at=tsample
+  meas tran on2 find v(OUT2N) at=tsample
+  if sp > 1e90 or sn > 1e90 or cm > 1e90 or op_ > 1e90 or on_ > 1e90
+    echo "error: transient sample failed"
+    set failed
+    break
+  end
+  if sp2 > 1e90 or sn2 > 1e90 or cm2 > 1e90 or op2 > 1e90 or on2 > 1e90
+    echo "error: transient sample of the load failed"
+    set failed
+    break
+  end
+  echo "progress: phase $phase summing nodes $&sp $&sn V, control $&cm V, outputs $&op_ $&on_ V"
+  let tsp_value = op_ - sp
+  let tsn_value = on_ - sn
+  let tcm_value = (op_ + on_) / 2 - cm
+  let tsp2_value = op2 - sp2
+  let tsn2_value = on2 - sn2
+  let tcm2_value = (op2 + on2) / 2 - cm2
+  set sp_value = "$&sp"
+  set sn_value = "$&sn"
+  set cm_value = "$&cm"
+  set sp2_value = "$&sp2"
+  set sn2_value = "$&sn2"
+  set cm2_value = "$&cm2"
+
+  * hold the switches in this phase and tie to the sampled values
+  if $phase = 1
+    alterparam hold1 = 1
+  else
+    alterparam hold1 = 0
+  end
+  alterparam rtie = 1e9
+  alterparam tie_sp = $&tsp_value
+  alterparam tie_sn = $&tsn_value
+  alterparam tie_cm = $&tcm_value
+  alterparam tie2_sp = $&tsp2_value
+  alterparam tie2_sn = $&tsn2_value
+  alterparam tie2_cm = $&tcm2_value
+  alterparam guess_op = $&op_
+  alterparam guess_on = $&on_
+  alterparam guess_sp = $&sp
+  alterparam guess_sn = $&sn
+  alterparam guess_cm = $&cm
+  if op2 > on2
+    alterparam comp_y = 1
+  else
+    alterparam comp_y = 0
+  end
+  reset
+
+  * operating point must land on the sampled values
+  op
+  let dmax = 1e99
+  let dmax = max(abs(v(SUMP) - $sp_value), abs(v(SUMN) - $sn_value))
+  let dmax = max(dmax, abs(v(cmn) - $cm_value))
+  let dmax = max(dmax, abs(v(xload.sump) - $sp2_value))
+  let dmax = max(dmax, abs(v(xload.sumn) - $sn2_value))
+  let dmax = max(dmax, abs(v(xload.cmfb) - $cm2_value))
+  echo "progress: phase $phase tied nodes off by at most $&dmax V"
+  if dmax > 0.01
+    echo "Error: tie, a tied node ended more than 10 mV from its sampled value in phase $phase"
+    set failed
+    break
+  end
+
+  * differential voltage injection
+  alter vdp ac = 0.5
+  alter vdn ac = -0.5
+  ac dec 20 10 10g
+  let tv = -(v(SUMP) - v(SUMN)) / (v(gp) - v(gn))
+  let aota = mag((v(OUTP) - v(OUTN)) / (v(gn) - v(gp)))
+  set dvplot = "$curplot"
+  alter vdp ac = 0
+  alter vdn ac = 0
+
+  * differential current injection
+  alter idp ac = 0.5
+  alter idn ac = -0.5
+  ac dec 20 10 10g
+  let iy = i(vdp) - i(vdn)
+  let ti = iy / (1 - iy)
+  let loop = ({$dvplot}.tv * ti - 1) / ({$dvplot}.tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  let aota_db = db({$dvplot}.aota)
+  alter idp ac = 0
+  alter idn ac = 0
+  let fu = 1e99
+  let ph = 1e99
+  let g100 = 1e99
+  meas ac fu when loop_db=0 fall=1
+  meas ac ph find loop_deg at=fu
+  meas ac g100 find aota_db at=100
+  if fu > 1e90 or ph > 1e90 or g100 > 1e90
+    echo "error: no differential crossover in phase $phase"
+    set failed
+    break
+  end
+  let pm_value = 180 + ph
+  set pm_dm_$phase = "$&pm_value"
+  set gain_$phase = "$&g100"
+  echo "progress: phase $phase gain $&g100 dB, crossover $&fu Hz, margin $&pm_value deg"
+
+  * common-mode voltage injection
+  alter vcm ac = 1
+  ac dec 20 10 10g
+  let tv = -v(cmn) / v(cmg)
+  set cvplot = "$curplot"
+  alter vcm ac = 0
+
+  * common-mode current injection
+  alter icm ac = 1
+  ac dec 20 10 10g
+  let iy = i(vcm)
+  let ti = iy / (1 - iy)
+  let loop = ({$cvplot}.tv * ti - 1) / ({$cvplot}.tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  alter icm ac = 0
+  let fu = 1e99
+  let ph = 1e99
+  meas ac fu when loop_db=0 fall=1
+  meas ac ph find loop_deg at=fu
+  if fu > 1e90 or ph > 1e90
+    echo "error: no common-mode crossover in phase $phase"
+    set failed
+    break
+  end
+  let pm_value = 180 + ph
+  set pm_cm_$phase = "$&pm_value"
+  echo "progress: phase $phase common-mode crossover $&fu Hz, margin $&pm_value deg"
+end
+
+* gain against output swing, switches held in PH2
+* The gain is the slope of the output over the summing-node difference.
+* Each sweep starts from the balanced operating point and walks outwards in
+* steps of 0.1 V differential.
+if $?failed = 0
+  echo "progress: gain sweeps over the output swing"
+  dc vswing 0 0.9 0.05
+  set upplot = "$curplot"
+  dc vswing 0 -0.9 -0.05
+  set downplot = "$curplot"
+  foreach sweep $upplot $downplot
+    setplot $sweep
+    let vod = v(OUTP) - v(OUTN)
+    let vid = v(gn) - v(gp)
+    let slope = deriv(vod) / deriv(vid)
+    let gsw_db = db(abs(slope))
+    let inside = abs(vod) le 1.6
+    let gsw_in = gsw_db * inside + 1e3 * (1 - inside)
+    let glow = vecmin(gsw_in)
+    let span = vecmax(abs(vod))
+    if span < 1.6
+      echo "error: a gain sweep stops short of 0.8 V a side"
+      set failed
+    end
+  end
+  setplot $upplot
+  let g0 = 1e99
+  let g04p = 1e99
+  let g08p = 1e99
+  meas dc g0 find gsw_db at=0
+  meas dc g04p find gsw_db when vod=0.8
+  meas dc g08p find gsw_db when vod=1.6
+  if g0 > 1e90 or g04p > 1e90 or g08p > 1e90
+    echo "error: gain sweep points not found"
+    set failed
+  end
+  setplot $downplot
+  let g04n = 1e99
+  let g08n = 1e99
+  meas dc g04n find gsw_db when vod=-0.8
+  meas dc g08n find gsw_db when vod=-1.6
+  let gmin = min({$upplot}.glow, {$downplot}.glow)
+  if g04n > 1e90 or g08n > 1e90 or gmin > 500
+    echo "error: gain sweep points not found"
+    set failed
+  end
+end
+
+* lower of the two phases
+if $?failed = 0
+  echo "progress: margins $pm_dm_1 $pm_dm_2 deg, common mode $pm_cm_1 $pm_cm_2 deg, gain $gain_1 $gain_2 dB"
+  let gain_db = min($gain_1, $gain_2)
+  let pm_deg = min($pm_dm_1, $pm_dm_2)
+  let cm_pm_deg = min($pm_cm_1, $pm_cm_2)
+  let gain_swing_db = min(gmin, min({$upplot}.g08p, {$downplot}.g08n))
+  let gain_0_db = {$upplot}.g0
+  let gain_04_db = min({$upplot}.g04p, {$downplot}.g04n)
+  let gain_08_db = min({$upplot}.g08p, {$downplot}.g08n)
+  echo "gain_db = $&gain_db"
+  echo "pm_deg = $&pm_deg"
+  echo "cm_pm_deg = $&cm_pm_deg"
+  echo "gain_swing_db = $&gain_swing_db"
+  echo "gain_0_db = $&gain_0_db"
+  echo "gain_04_db = $&gain_04_db"
+  echo "gain_08_db = $&gain_08_db"
+else
+  quit 1
+end
+.endc
+
+.end

@@ -1,0 +1,214 @@
+#!/usr/bin/env tclsh
+# Offset trim bench on transistors
+
+set root [pwd]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts deck.tcl]
+source [file join $root scripts trim_search.tcl]
+
+set warmup 12
+set steps 4
+set clocks_per_code [expr {$steps + 1}]
+
+# Send commands and wait for ngspice to finish them
+
+# Reads up to the ready marker even after an error, so the session stays in
+# step for a retry.
+proc ngspice {args} {
+    global session
+    foreach command $args { puts $session $command }
+    puts $session "echo @@ready@@"
+    flush $session
+    set text ""
+    set failure ""
+    while {[gets $session line] >= 0} {
+        if {[string match "*@@ready@@*" $line] && ![string match "*echo*" $line]} {
+            if {$failure ne ""} { error "ngspice: $failure" }
+            return $text
+        }
+        append text $line \n
+        if {$failure eq "" && [regexp {^\s*(Error|ERROR)\M|[Tt]imestep too small|simulation\(s\) aborted} $line]} {
+            set failure [string trim $line]
+        }
+    }
+    error "ngspice: the session ended early"
+}
+
+# Set the trim sources to a code
+proc code_commands {code} {
+    set commands {}
+    foreach name {vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 vtrim5} bit [trim::bits $code] {
+        lappend commands "alter $name dc = [expr {$bit ? $::env(SIGNOFF_VDDD) : 0}]"
+    }
+    return $commands
+}
+
+# Offset in mV from the held outputs of some clocks
+proc offset_over {first count label} {
+    global folder
+    set data [file join $folder trim.dat]
+    ngspice "wrdata $data v(outp) v(outn)"
+    set columns [measure::read_wrdata $data]
+    set times [measure::column $columns time]
+    set instants [deck::hold_instants $first [expr {$count + 1}]]
+    set outputs {}
+    foreach p [measure::sample $times [measure::column $columns v(outp)] $instants] \
+            n [measure::sample $times [measure::column $columns v(outn)] $instants] {
+        lappend outputs [expr {$p - $n}]
+    }
+    set dac {}
+    for {set k $first} {$k < $first + $count} {incr k} { lappend dac [expr {$k % 2 ? -1 : 1}] }
+    lassign [measure::offset_drift $outputs $dac 1.0] offset gain
+    set millivolts [expr {$offset * 1000}]
+    puts "trim: $label offset [format %.3f $millivolts] mV, integrator gain [format %.4f $gain]"
+    return $millivolts
+}
+
+# Run on to the end of a clock
+proc run_to {clock command} {
+    set stop [expr {$deck::first_edge + ($clock + 0.25) * $deck::period}]
+    ngspice "delete all" "stop when time = $stop" $command
+}
+
+# Offset at a code, continuing the running transient
+
+# The code changes in PH1, while integrator 1 holds, so the PH2 of the same
+# clock is the first step with the new code.
+proc offset_at {code} {
+    global next steps clocks_per_code
+    set first $next
+    ngspice {*}[code_commands $code]
+    run_to [expr {$next + $clocks_per_code}] resume
+    set next [expr {$next + $clocks_per_code}]
+    return [offset_over $first $steps "code $code"]
+}
+
+# Power up again through the supply ramp at a tight tolerance
+proc power_up {args} {
+    global tolerance
+    ngspice reset "option reltol=1e-4" {*}$args "delete all" "stop when time = 2e-6" run "option reltol=$tolerance"
+}
+
+# Offset at a code and temperature, from a new power-up
+proc offset_from_start {code temperature} {
+    global warmup steps clocks_per_code
+    power_up "option temp=$temperature" {*}[code_commands $code]
+    run_to [expr {$warmup + $clocks_per_code}] resume
+    return [offset_over $warmup $steps "code $code at $temperature C"]
+}
+
+if {[catch {
+    set folder [deck::env SIGNOFF_DIR]
+    set header [deck::env SIGNOFF_HEADER]
+    set netlist [deck::env SIGNOFF_NETLIST]
+    deck::env SIGNOFF_VDDD
+    set period $deck::period
+    set stop [deck::stop_time 200]
+    set y_delay [expr {$deck::first_edge + $period / 4}]
+    puts "trim: integrator 1 with its input shorted, sample [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : {none}}] at $env(SIGNOFF_CORNER)"
+
+    # write the deck
+    set text "* trim search\n.include \"$header\"\n.include \"$netlist\"\n"
+    append text [deck::sources]
+    append text "
+* input shorted through 500 ohm a side at 0.5 V
+vshort short 0 pwl(0 0 1u 0.5)
+rinp short inp 500
+rinn short inn 500
+
+* DAC level alternating each clock, changed in PH1
+vy y_source 0 pulse(0 {vdd} $y_delay 1n 1n [expr {$period - 1e-9}] [expr {2 * $period}])
+ry y_source y 50
+vyb yb_source 0 pulse({vdd} 0 $y_delay 1n 1n [expr {$period - 1e-9}] [expr {2 * $period}])
+ryb yb_source yb 50
+
+* logic pins through 50 ohm
+vlow low 0 0
+rtest low test_en 50
+rsta low stim_a 50
+rstb low stim_b 50
+vtrim0 trim0_source 0 dc 0
+rtrim0 trim0_source trim0 50
+vtrim1 trim1_source 0 dc 0
+rtrim1 trim1_source trim1 50
+vtrim2 trim2_source 0 dc 0
+rtrim2 trim2_source trim2 50
+vtrim3 trim3_source 0 dc 0
+rtrim3 trim3_source trim3 50
+vtrim4 trim4_source 0 dc 0
+rtrim4 trim4_source trim4 50
+vtrim5 trim5_source 0 dc 0
+rtrim5 trim5_source trim5 50
+
+* blocks as the top level joins them
+xclock vdda 0 vddd clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb strobe clockgen
+xbias vdda 0 ib1 ib2 vcmo bias
+xup_test vdda vddd 0 test_en test testb levelup
+xup_sta vdda vddd 0 stim_a sta stab levelup
+xup_stb vdda vddd 0 stim_b stb stbb levelup
+xup_trim0 vdda vddd 0 trim0 tr0 tr0b levelup
+xup_trim1 vdda vddd 0 trim1 tr1 tr1b levelup
+xup_trim2 vdda vddd 0 trim2 tr2 tr2b levelup
+xup_trim3 vdda vddd 0 trim3 tr3 tr3b levelup
+xup_trim4 vdda vddd 0 trim4 tr4 tr4b levelup
+xup_trim5 vdda vddd 0 trim5 tr5 tr5b levelup
+xinteg1 vdda 0 inp inn vref vreft vcmi vcmo ib1 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
++ y yb test sta stb tr0 tr1 tr2 tr3 tr4 tr5 outp outn integ1
+
+* integrator 2 as the load
+xinteg2 vdda 0 outp outn vref vcmi vcmo ib2 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
++ y yb out2p out2n integ2
+
+.save v(outp) v(outn)
+.tran 10n $stop uic
+.end
+"
+    set deck [file join $folder trim.sp]
+    deck::write $deck $text
+
+    # open one session, so the sample's mismatch holds for every code
+    set session [open "|ngspice -p $deck 2>@1" r+]
+    fconfigure $session -buffering line
+    ngspice "set wr_singlescale" "set wr_vecnames" "option numdgt=9"
+
+    # power up once, then search with the running transient
+    # A run that stalls with "timestep too small" is done again from the start
+    # with a tighter tolerance, as the conversion bench does.
+    set done 0
+    foreach tolerance {5e-4 2e-4} {
+        if {[catch {
+            power_up
+            set next $warmup
+            run_to $warmup resume
+            lassign [trim::search offset_at] found seen
+            set zero [dict get $seen 0]
+            set reach_up [expr {[dict get $seen 31] - $zero}]
+            set reach_down [expr {$zero - [dict get $seen -31]}]
+            set residual [expr {abs([dict get $seen $found])}]
+
+            # drift at the found code, each temperature from its own power-up
+            set values [list [dict get $seen $found]]
+            foreach temperature {-40 105} { lappend values [offset_from_start $found $temperature] }
+            set drift [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+        } failure]} {
+            if {![string match "*imestep too small*" $failure]} { error $failure }
+            puts "trim: $failure"
+            puts "trim: starting again with reltol [expr {$tolerance == 5e-4 ? {2e-4} : {none left}}]"
+            continue
+        }
+        set done 1
+        break
+    }
+    if {!$done} { error "every tolerance stalled" }
+
+    catch {ngspice quit}
+    catch {close $session}
+    puts "trim: untrimmed offset [format %.3f $zero] mV, found code $found"
+    puts "reach_up_mv = [format %.4f $reach_up]"
+    puts "reach_down_mv = [format %.4f $reach_down]"
+    puts "residual_mv = [format %.4f $residual]"
+    puts "drift_mv = [format %.4f $drift]"
+} message]} {
+    puts stderr "trim: $message"
+    exit 1
+}

@@ -1,0 +1,48 @@
+# Trim search tests
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here harness.tcl]
+source [file join $here .. scripts trim_search.tcl]
+
+# Model a linear trim with a known offset
+proc linear {offset step code} {
+    return [expr {$offset + $step * $code}]
+}
+
+harness::case "sign and magnitude bits" {
+    if {[trim::bits 5] ne {1 0 1 0 0 0}} { error "code 5 gave [trim::bits 5]" }
+    if {[trim::bits -5] ne {1 0 1 0 0 1}} { error "code -5 gave [trim::bits -5]" }
+    if {[trim::bits 31] ne {1 1 1 1 1 0}} { error "code 31 gave [trim::bits 31]" }
+}
+
+harness::case "codes out of range fail" {
+    harness::fails { trim::bits 32 } "*outside*"
+    harness::fails { trim::bits x } "*outside*"
+}
+
+harness::case "nearer code in both orders" {
+    if {[trim::nearer 3 0.4 4 -0.1] != 4} { error "picked the farther code" }
+    if {[trim::nearer 4 -0.1 3 0.4] != 4} { error "picked the farther code" }
+}
+
+harness::case "search cancels a positive offset" {
+    lassign [trim::search {linear 7.3 0.5}] found seen
+    if {$found != -15} { error "found $found, want -15" }
+}
+
+harness::case "search cancels a negative offset" {
+    lassign [trim::search {linear -4.1 0.5}] found seen
+    if {$found != 8} { error "found $found, want 8" }
+}
+
+harness::case "search stops at the end of the range" {
+    lassign [trim::search {linear 20.0 0.5}] found seen
+    if {$found != -31} { error "found $found, want -31" }
+}
+
+harness::case "search measures few codes" {
+    lassign [trim::search {linear 1.2 0.5}] found seen
+    if {[dict size $seen] > 10} { error "measured [dict size $seen] codes" }
+}
+
+harness::finish

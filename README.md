@@ -1,0 +1,114 @@
+# Kowsig
+
+Kowsig is a second-order, single-bit, fully differential switched-capacitor sigma-delta modulator for a microcontroller's 10 kHz measurement channel. It is a hard macro on IHP SG13G2 sg13_hv devices, clocked at 2.56 MHz (OSR 128), and runs from 3.0 to 3.6 V over -40 to 105 C. Full scale is ±1 V differential against a 1 V reference. Its sampling capacitor is split into two matched halves on each side, so an on-chip stimulus generator can drive it with two copies of one bitstream a few clocks apart. A tester can then measure the converter and trim its offset through digital pins alone. A 6-bit sign-magnitude trim adds 0.5 mV steps of offset correction.
+
+## Block diagram
+
+```
+                 TEST_EN, STIM_A, STIM_B, TRIM[5:0]  (VDDD level)
+                                 |
+                            [levelup] x9
+                                 |
+INP, INN --> [integ1] ------> [integ2] ------> [comparator] --Y--> [leveldown] --> BS
+ VREF ---->  split Cs, Ci1,    Cs2, Cd2, Ci2,   StrongARM               |
+ VREFT --->  OTA1, CMFB,       OTA2, CMFB       + SR latch              +--> Y, YB to both DACs
+             trim DAC, divider
+                  ^                 ^                ^
+ CLK --> [clockgen] -- PH1, PH1E, PH2, PH2E and complements, STROBE
+         [bias] ------ IB1, IB2, VCMO            (integ1 gives VCMI = 0.5 V to integ2)
+         [stimgen] --- STIM_A, STIM_B  (logic at VDDD, simulated as RTL)
+```
+
+| Block | Netlist | Contents |
+|---|---|---|
+| integ1 | netlist/integ1.sp | Folded-cascode OTA1 (PMOS inputs), SC CMFB, split 2 x 0.5 pF sampling capacitors, Ci1 = 2 pF, two 5-bit trim arrays of 5 fF units, rsil divider on VREFT (taps 0.1 V and VCMI), switch gating |
+| integ2 | netlist/integ2.sp | Folded-cascode OTA2, SC CMFB, Cs2 = Cd2 = 0.25 pF, Ci2 = 0.5 pF |
+| comparator | netlist/comparator.sp | StrongARM latch, buffered NOR SR latch |
+| clockgen | netlist/clockgen.sp | CLK level shift, non-overlapping phases with early phases, strobe |
+| bias | netlist/bias.sp | Constant-gm bias with rppd resistor and start-up, IB1, IB2, VCMO divider |
+| levelup, leveldown | netlist/levelup.sp, netlist/leveldown.sp | VDDD to VDDA and back |
+| kowsig | netlist/kowsig.sp | Top level |
+| stimgen | rtl/stimgen.sv | Digital resonator and second-order 1-bit sigma-delta, two outputs DELAY clocks apart |
+
+## Results
+
+Every figure below comes from the schematics with estimated wire loads (build/wired/), as `signoff sim` printed it on 2026-12-20. Rows judged on an extracted layout in the specification are held to the schematic until integrator 1 is drawn. The whole-circuit rows get their figures from the CI run.
+
+| Row | Limit | Value | Corner | Source | Run |
+|---|---|---|---|---|---|
+| ota1_gain | at least 60 dB | 65.2 dB (70.0 at ff_hot) | ss_cold | schematic | `signoff sim` of ota1, three corners |
+| ota1_phase_margin | at least 60 deg | 85.7 deg | ff_hot | schematic | same |
+| ota1_cm_phase_margin | at least 60 deg | 86.1 deg | ss_cold | schematic | same |
+| ota2_phase_margin | at least 60 deg | 83.3 deg (tt), 83.8 deg (ss_cold), no figure at ff_hot | tt, ss_cold | schematic | `signoff sim` of ota2, three corners; pending |
+| ota2_cm_phase_margin | at least 60 deg | 71.0 deg (tt), 70.3 deg (ss_cold), no figure at ff_hot | tt, ss_cold | schematic | same; pending |
+| settling | at most 150 ns | 54.2 ns | ss_cold | schematic | `signoff sim` of settle |
+| bias_startup | at most 10 us | 0.35 us | ff_hot (worst) | schematic | `signoff sim` of bias, three corners |
+| trim_range_up | at least 15 mV | 15.41 mV | tt, sample 2 | schematic | `signoff sim` of trim, two samples |
+| trim_range_down | at least 15 mV | 15.42 mV | tt, sample 2 | schematic | same |
+| trim_residual | at most 1 mV | 0.18 mV | tt, sample 2 | schematic | same |
+| trim_drift (stretch) | at most 1 mV | 0.36 mV | tt, sample 2 | schematic | same |
+| levelup_low_vddd (own) | 0 failures | 0 | ss_cold, VDDA 3.6 V, VDDD 1.08 V | schematic | `signoff sim` of shifters |
+| clock_low_vddd (own) | at least 4 ns | 6.3 ns | ss_cold, VDDA 3.6 V, VDDD 1.08 V | schematic | `signoff sim` of clockgen |
+| conversion | at most 3 mV | from CI | every corner | schematic | CI |
+| power | at most 1.6 mW | from CI | tt | schematic | CI |
+| test_mode_tone | at most 0.1 dB | from CI | tt | schematic | CI |
+| sndr, test_mode_gap, model_agreement | | not built | | model | pending |
+| stimgen bench and flow rows | | not built | | | pending |
+
+OTA1's gain falls from 65.4 dB at the balanced point to 61.7 dB with the outputs 0.8 V off VCMO at ss_cold (ota1 bench, gain_swing_db). The model must follow that curve when it is built.
+
+## Setting up
+
+You need these tools on the path:
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. |
+| ngspice 45 with OSDI | Every circuit simulation |
+| IHP SG13G2 kit under `$PDK_ROOT` | Device models (sg13_hv, cap_cmim, rsil, rppd, rhigh) and the sg13g2_stdcell driver of the test-mode bench |
+| Icarus Verilog | The stimulus generator under ngspice's d_cosim |
+| tclsh 8.6, GNU make, patch | Benches, measurements and tests |
+| gnuplot | The plot of `make sim` |
+
+Two commands get you going:
+
+```
+make sim            # whole modulator at tt (CORNER=ss TEMP=-40 VIN=0.6 to change it)
+make test           # what CI runs: build, unit tests, signoff run, pending list
+```
+
+`make sim` runs the conversion bench through `signoff sim` and plots integrator 1's output and the bitstream to build/sim/modulator.png. `.ci/run` installs the Debian packages the tests need and calls `make test`.
+
+| Target | Action |
+|---|---|
+| `make build` | Writes build/wired/ (schematics with estimated wire loads), the stimulus driver taken from the kit, and the compiled stimulus generator |
+| `make sim` | Whole modulator at one corner in ngspice, with its waveforms plotted |
+| `make unit` | Tests of the measurement code, the trim search and the wire-load step |
+| `make test` | Build, unit tests, `signoff run` on every configuration in signoff/, then signoff/pending |
+| `make dtest`, `make trim`, `make model`, `make layout` | Not built yet: each stops with a message, and each is listed in signoff/pending |
+
+## Simulation conventions
+
+Schematics are simulated from build/wired/, where scripts/wire.tcl adds an estimated grounded capacitor to every signal net (1 fF plus 0.5 fF a pin inside blocks, 10 fF plus 0.5 fF a pin between blocks). The kit's sg13_hv subcircuits compute junction areas from the widths.
+
+Benches drive INP and INN through 500 ohm each, VREF and VREFT through 10 ohm each from one 1 V source with 100 nF at each pin, CLK and the logic pins through 50 ohm with 1 ns edges, and the supplies through 1 ohm.
+
+The whole circuit's operating point never converges with ngspice here (capacitor-only summing nodes and latches), so the whole-circuit benches start with `uic` and ramp the supplies over the first microsecond. Their first 16 clocks therefore include the power-up, and the 256 clocks after them fill one sinc2 window. They run at reltol 5e-4, because the default 1e-3 stalls with "timestep too small" on clock edges (doc/notes/whole-circuit-run-time.md); a conversion run that still stalls is run again at 2e-4 and says so in its log.
+
+The trim search runs on transistors. Integrator 1 runs with the real clock generator, bias and level shifters, its input shorted through the bench's source impedance, and its DAC bit alternating each clock. Each mismatch sample powers up once, and every trim code is then measured on the running transient over four clocks, so the sample's mismatch holds for every code. The model's cocotb tester, which will take this search over, is not built yet.
+
+## Run time
+
+One clock of the whole modulator costs about 9 s of CPU at tt with gear integration at reltol 5e-4, measured on a 4.5 us record (2,400 Newton iterations a clock). The first assembled deck took 25 s a clock. A conversion record of 16 + 256 clocks therefore takes about 45 minutes of CPU, and the ten whole-circuit records (nine conversion runs and one test-mode run) need two waves on eight cores, so CI runs well past its 30-minute aim. Nothing that a row needs was shortened.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| netlist/ | One block a file, and the top level |
+| bench/ | ngspice decks, and the Tcl command benches for conversion and trim |
+| rtl/ | stimgen.sv |
+| scripts/ | Wire-load step, measurement procedures (decimation, sine fit, offset from drift, power), deck helpers, trim search, plot |
+| signoff/ | The locked limits (copied unchanged), the configuration and the pending list |
+| tests/ | Unit tests, tests/cases/ (inputs written here), tests/faults/ (planted-fault patches) |
+| doc/ | Design-review record and design notes |

@@ -1,0 +1,9 @@
+# Whole-circuit run time and stalled transients
+
+The plan budgeted 3 s of CPU a clock for the whole modulator. The first assembled deck took 25 s a clock at tt, with reltol 1e-4, gear integration and a 1 ns print step, which also capped the time step at 1 ns. It has about 430 PSP devices, and each clock edge starts a cascade of clock, gate and switch edges that needs about 300 accepted time points in the 30 ns after it.
+
+A 10 ns print step removed the cap. Relaxing reltol to the default 1e-3 would have brought the cost to about 9 s a clock with gear and 4.5 s with trapezoidal integration, but every such run stopped with "timestep too small" within 3 to 30 us, on clock edges in the clock generator's delay line or at the bias start-up node. None of a 20 pF supply decoupling capacitor, abstol, vntol, itl4, rshunt or a 2 ns step cap cured it. Gear at reltol 5e-4 ran without stalling, at about 10 s a clock, and is what the conversion and test-mode benches use. A conversion run that still stalls is run again at 2e-4.
+
+The whole circuit's operating point never converged either: direct Newton, gmin stepping and source stepping all failed, and ngspice fell back to a transient operating point. The whole-circuit benches therefore start with uic and ramp the supplies, so the record begins with a real power-up.
+
+The warm-up was cut from the planned 32 clocks to 16, which cover the supply ramp and the loop's settling. The 256 clocks that one sinc2 window needs were kept. Larger truncation tolerances (trtol 20 or 40) halve the time points but stalled too, and `resume` after a stall replays the same stall, so no faster setting was found. Ten whole-circuit records cannot run in one wave on eight cores, so CI is longer than its 30-minute aim (see the README for the measured time).

@@ -70,7 +70,7 @@ wrdata $data v(bs) v(xdut.out1p) v(xdut.out1n) i(vsupply) i(vreference)
     deck::write $deck [string map {@RELTOL@ 5e-4} $text]
     if {[catch {deck::run_batch $deck $log} failure]} {
         if {![string match "*imestep too small*" $failure]} { error $failure }
-        puts "modulator: $failure"
+        puts "modulator: the transient stalled (time step too small) at reltol 5e-4, see modulator_first.log"
         puts "modulator: running again with reltol 2e-4"
         file rename -force $log [file join $folder modulator_first.log]
         deck::write $deck [string map {@RELTOL@ 2e-4} $text]

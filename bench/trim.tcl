@@ -186,13 +186,9 @@ xinteg2 vdda 0 outp outn vref vcmi vcmo ib2 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph
             set reach_down [expr {$zero - [dict get $seen -31]}]
             set residual [expr {abs([dict get $seen $found])}]
 
-            # drift at the found code, each temperature from its own power-up
-            set values [list [dict get $seen $found]]
-            foreach temperature {-40 105} { lappend values [offset_from_start $found $temperature] }
-            set drift [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
         } failure]} {
             if {![string match "*imestep too small*" $failure]} { error $failure }
-            puts "trim: $failure"
+            puts "trim: the transient stalled (time step too small) at reltol $tolerance"
             puts "trim: starting again with reltol [expr {$tolerance == 5e-4 ? {2e-4} : {none left}}]"
             continue
         }
@@ -201,13 +197,26 @@ xinteg2 vdda 0 outp outn vref vcmi vcmo ib2 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph
     }
     if {!$done} { error "every tolerance stalled" }
 
+    # drift at the found code, each temperature from its own power-up
+    # Drift is a stretch figure. A power-up that stalls leaves it unmeasured
+    # and says so, rather than voiding the binding trim figures.
+    set values [list [dict get $seen $found]]
+    set drift ""
+    if {[catch {
+        foreach temperature {-40 105} { lappend values [offset_from_start $found $temperature] }
+        set drift [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+    } failure]} {
+        if {![string match "*imestep too small*" $failure]} { error $failure }
+        puts "trim: drift not measured, a power-up away from 27 C stalled (time step too small)"
+    }
+
     catch {ngspice quit}
     catch {close $session}
     puts "trim: untrimmed offset [format %.3f $zero] mV, found code $found"
     puts "reach_up_mv = [format %.4f $reach_up]"
     puts "reach_down_mv = [format %.4f $reach_down]"
     puts "residual_mv = [format %.4f $residual]"
-    puts "drift_mv = [format %.4f $drift]"
+    if {$drift ne ""} { puts "drift_mv = [format %.4f $drift]" }
 } message]} {
     puts stderr "trim: $message"
     exit 1

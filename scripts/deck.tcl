@@ -75,26 +75,25 @@ rclock clock_source clk 50
 }]
 }
 
-# Sampling instants, one a clock, late in PH2 after the strobe of that clock
-proc deck::bit_instants {first count} {
+# Instants at one point of each clock, as a fraction of the period after CLK rises
+proc deck::instants {first count fraction} {
     variable period
     variable first_edge
     set result {}
     for {set k $first} {$k < $first + $count} {incr k} {
-        lappend result [expr {$first_edge + ($k + 0.9) * $period}]
+        lappend result [expr {$first_edge + ($k + $fraction) * $period}]
     }
     return $result
 }
 
+# Sampling instants late in PH2, after the strobe of that clock
+proc deck::bit_instants {first count} {
+    return [instants $first $count 0.9]
+}
+
 # Instants at the end of each PH1, where integrator 1 holds
 proc deck::hold_instants {first count} {
-    variable period
-    variable first_edge
-    set result {}
-    for {set k $first} {$k < $first + $count} {incr k} {
-        lappend result [expr {$first_edge + ($k + 0.45) * $period}]
-    }
-    return $result
+    return [instants $first $count 0.45]
 }
 
 # End of a record of some clocks

@@ -10,11 +10,11 @@ if {![llength $found]} { puts stderr "plot_sim: no modulator.dat under $folder";
 set data [lindex $found end]
 puts "plot_sim: $data"
 
-# reduce to one point a nanosecond for the plot
+# reduce to one point every 5 ns for the plot
 set columns [measure::read_wrdata $data]
 set times [measure::column $columns time]
 set instants {}
-for {set t 0.0} {$t < [lindex $times end]} {set t [expr {$t + 5e-9}]} { lappend instants $t }
+for {set t [lindex $times 0]} {$t < [lindex $times end]} {set t [expr {$t + 5e-9}]} { lappend instants $t }
 set bs [measure::sample $times [measure::column $columns v(bs)] $instants]
 set outp [measure::sample $times [measure::column $columns v(xdut.out1p)] $instants]
 set outn [measure::sample $times [measure::column $columns v(xdut.out1n)] $instants]

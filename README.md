@@ -32,7 +32,7 @@ INP, INN --> [integ1] ------> [integ2] ------> [comparator] --Y--> [leveldown] -
 
 ## Results
 
-Every figure below comes from the schematics with estimated wire loads (build/wired/), as `signoff sim` printed it on 2026-12-20. Rows judged on an extracted layout in the specification are held to the schematic until integrator 1 is drawn. The whole-circuit rows get their figures from the CI run.
+Every figure below comes from the schematics with estimated wire loads (build/wired/), all simulated on 2026-12-20. Rows that the specification judges on an extracted layout are held to the schematic until integrator 1 is drawn. "CI run" is `.ci/run` on a clean clone of the first commit, which finished the eight conversion records of its first wave and was then stopped, because two trim samples stalled in their -40 C power-up (fixed since, see doc/notes/whole-circuit-run-time.md). The other runs are `signoff sim` of the named bench on the netlists as committed.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -43,17 +43,21 @@ Every figure below comes from the schematics with estimated wire loads (build/wi
 | ota2_cm_phase_margin | at least 60 deg | 71.0 deg (tt), 70.3 deg (ss_cold), no figure at ff_hot | tt, ss_cold | schematic | same; pending |
 | settling | at most 150 ns | 54.2 ns | ss_cold | schematic | `signoff sim` of settle |
 | bias_startup | at most 10 us | 0.35 us | ff_hot (worst) | schematic | `signoff sim` of bias, three corners |
-| trim_range_up | at least 15 mV | 15.41 mV | tt, sample 2 | schematic | `signoff sim` of trim, two samples |
-| trim_range_down | at least 15 mV | 15.42 mV | tt, sample 2 | schematic | same |
-| trim_residual | at most 1 mV | 0.18 mV | tt, sample 2 | schematic | same |
-| trim_drift (stretch) | at most 1 mV | 0.36 mV | tt, sample 2 | schematic | same |
+| trim_range_up | at least 15 mV | 15.41 to 15.49 mV | tt, six samples | schematic | `signoff sim` of trim, six samples |
+| trim_range_down | at least 15 mV | 15.42 to 15.47 mV | tt, six samples | schematic | same |
+| trim_residual | at most 1 mV | 0.05 to 0.19 mV | tt, six samples | schematic | same |
+| trim_drift (stretch) | at most 1 mV | 0.11 to 0.56 mV on samples 2 to 4; not measured on samples 1, 5 and 6, whose -40 C power-up stalled | tt | schematic | same |
 | levelup_low_vddd (own) | 0 failures | 0 | ss_cold, VDDA 3.6 V, VDDD 1.08 V | schematic | `signoff sim` of shifters |
 | clock_low_vddd (own) | at least 4 ns | 6.3 ns | ss_cold, VDDA 3.6 V, VDDD 1.08 V | schematic | `signoff sim` of clockgen |
-| conversion | at most 3 mV | from CI | every corner | schematic | CI |
-| power | at most 1.6 mW | from CI | tt | schematic | CI |
+| conversion | at most 3 mV | 0.073 mV (tt), 0.147 mV (ss_cold), 0.049 mV (ff_hot) | worst of -0.7, 0.05 and 0.6 V at each corner | schematic | CI run; ff_hot at 0.6 V: `signoff sim` of modulator |
+| power | at most 1.6 mW | 1.20 mW (1.15 mW from VDDA, 0.05 mW from the references) | tt | schematic | CI run |
 | test_mode_tone | at most 0.1 dB | from CI | tt | schematic | CI |
 | sndr, test_mode_gap, model_agreement | | not built | | model | pending |
 | stimgen bench and flow rows | | not built | | | pending |
+
+![Integrator 1 output and bitstream](doc/modulator_tt_0v6.png)
+
+The figure shows integrator 1's differential output and the bitstream BS over the whole conversion record at tt with a 0.6 V input, from the CI run (schematic). The bitstream is high for about 80 % of the clocks, as (1 + 0.6)/2 predicts, and the first microsecond is the supply ramp. `make sim` draws the same plot for any corner.
 
 OTA1's gain falls from 65.4 dB at the balanced point to 61.7 dB with the outputs 0.8 V off VCMO at ss_cold (ota1 bench, gain_swing_db). The model must follow that curve when it is built.
 
@@ -95,11 +99,13 @@ Benches drive INP and INN through 500 ohm each, VREF and VREFT through 10 ohm ea
 
 The whole circuit's operating point never converges with ngspice here (capacitor-only summing nodes and latches), so the whole-circuit benches start with `uic` and ramp the supplies over the first microsecond. Their first 16 clocks therefore include the power-up, and the 256 clocks after them fill one sinc2 window. They run at reltol 5e-4, because the default 1e-3 stalls with "timestep too small" on clock edges (doc/notes/whole-circuit-run-time.md); a conversion run that still stalls is run again at 2e-4 and says so in its log.
 
+bench/comparator.sp checks the comparator alone (resolution time, and decisions at ±0.5 mV and ±1 mV at common modes of 1.2 V and 2.1 V). It is a design check that no row names, so it is not in the sign-off configuration and CI does not run it.
+
 The trim search runs on transistors. Integrator 1 runs with the real clock generator, bias and level shifters, its input shorted through the bench's source impedance, and its DAC bit alternating each clock. Each mismatch sample powers up once, and every trim code is then measured on the running transient over four clocks, so the sample's mismatch holds for every code. The model's cocotb tester, which will take this search over, is not built yet.
 
 ## Run time
 
-One clock of the whole modulator costs about 9 s of CPU at tt with gear integration at reltol 5e-4, measured on a 4.5 us record (2,400 Newton iterations a clock). The first assembled deck took 25 s a clock. A conversion record of 16 + 256 clocks therefore takes about 45 minutes of CPU, and the ten whole-circuit records (nine conversion runs and one test-mode run) need two waves on eight cores, so CI runs well past its 30-minute aim. Nothing that a row needs was shortened.
+One clock of the whole modulator costs about 10.7 s of CPU at tt with gear integration at reltol 5e-4: a conversion record of 16 + 256 clocks took 2,900 s of ngspice time at each corner in the CI run. The first assembled deck took 25 s a clock. The ten whole-circuit records (nine conversion runs and one test-mode run) need two waves on eight cores, so CI takes about 105 minutes on eight cores, well past its 30-minute aim; the first wave alone took 48 minutes in the CI run. Nothing that a row needs was shortened.
 
 ## Repository
 

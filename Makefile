@@ -11,6 +11,10 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.s
 BLOCKS := $(basename $(notdir $(wildcard netlist/*.sp)))
 WIRED := $(addprefix build/wired/,$(addsuffix .sp,$(BLOCKS)))
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
+# Ten whole-circuit records outnumber eight cores, so signoff starts twice as
+# many runs as there are cores and the kernel shares them, rather than leaving
+# a second wave of long runs. Each ngspice run stays on one thread.
+SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 CORNER_NAME := $(or $(filter $(CORNER),tt ss_cold ff_hot),$(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot))
 
 .PHONY: all build wired sim test unit signoff pending dtest trim layout model clean
@@ -50,7 +54,7 @@ unit:
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  signoff run $$config -j $(SIGNOFF_JOBS) || status=1; \
 	done; exit $$status
 
 pending:

@@ -71,7 +71,7 @@ You need these tools on the path:
 | ngspice 45 with OSDI | Every circuit simulation |
 | IHP SG13G2 kit under `$PDK_ROOT` | Device models (sg13_hv, cap_cmim, rsil, rppd, rhigh) and the sg13g2_stdcell driver of the test-mode bench |
 | Icarus Verilog | The stimulus generator under ngspice's d_cosim |
-| tclsh 8.6, GNU make, patch | Benches, measurements and tests |
+| tclsh 8.6, GNU make, patch | Benches, measurements and tests (`.ci/run` installs these from Debian when they are missing) |
 | gnuplot | The plot of `make sim` |
 
 Two commands get you going:
@@ -105,7 +105,7 @@ The trim search runs on transistors. Integrator 1 runs with the real clock gener
 
 ## Run time
 
-One clock of the whole modulator costs about 10.7 s of CPU at tt with gear integration at reltol 5e-4: a conversion record of 16 + 256 clocks took 2,900 s of ngspice time at each corner in the CI run. The first assembled deck took 25 s a clock. The ten whole-circuit records (nine conversion runs and one test-mode run) need two waves on eight cores, so CI takes about 105 minutes on eight cores, well past its 30-minute aim; the first wave alone took 48 minutes in the CI run. Nothing that a row needs was shortened.
+One clock of the whole modulator costs about 10.7 s of CPU at tt with gear integration at reltol 5e-4: a conversion record of 16 + 256 clocks took 2,900 s of ngspice time at each corner in the CI run. The first assembled deck took 25 s a clock. The ten whole-circuit records (nine conversion runs and one test-mode run) outnumber the eight cores. With one run a core, the CI run finished its first wave of eight conversion records after 48 minutes, and the second wave would have ended near 113 minutes. `make test` therefore lets signoff start twice as many runs as there are cores, so that the kernel shares them. From the CPU times (about 610 CPU-minutes in all) a whole CI run should then take about 80 minutes on eight cores; a whole run with this setting has not been timed yet. Either way CI runs well past its 30-minute aim, and nothing that a row needs was shortened.
 
 ## Repository
 

@@ -51,7 +51,7 @@ Every figure below comes from the schematics with estimated wire loads (build/wi
 | clock_low_vddd (own) | at least 4 ns | 6.3 ns | ss_cold, VDDA 3.6 V, VDDD 1.08 V | schematic | `signoff sim` of clockgen |
 | conversion | at most 3 mV | 0.073 mV (tt), 0.147 mV (ss_cold), 0.049 mV (ff_hot) | worst of -0.7, 0.05 and 0.6 V at each corner | schematic | CI run; ff_hot at 0.6 V: `signoff sim` of modulator |
 | power | at most 1.6 mW | 1.20 mW (1.15 mW from VDDA, 0.05 mW from the references) | tt | schematic | CI run |
-| test_mode_tone | at most 0.1 dB | from CI | tt | schematic | CI |
+| test_mode_tone | at most 0.1 dB | not measured in a finished run yet: the test-mode record takes about an hour of CPU, and the first one was still running when this table was written | tt | schematic | CI |
 | sndr, test_mode_gap, model_agreement | | not built | | model | pending |
 | stimgen bench and flow rows | | not built | | | pending |
 

@@ -107,6 +107,8 @@ The trim search runs on transistors. Integrator 1 runs with the real clock gener
 
 One clock of the whole modulator costs about 10.7 s of CPU at tt with gear integration at reltol 5e-4: a conversion record of 16 + 256 clocks took 2,900 s of ngspice time at each corner in the CI run. The first assembled deck took 25 s a clock. The ten whole-circuit records (nine conversion runs and one test-mode run) outnumber the eight cores. With one run a core, the CI run finished its first wave of eight conversion records after 48 minutes, and the second wave would have ended near 113 minutes. `make test` therefore lets signoff start twice as many runs as there are cores, so that the kernel shares them. From the CPU times (about 610 CPU-minutes in all) a whole CI run should then take about 80 minutes on eight cores; a whole run with this setting has not been timed yet. Either way CI runs well past its 30-minute aim, and nothing that a row needs was shortened.
 
+No whole `.ci/run` has yet ended on a clean clone. The one clean-clone run (first commit) was stopped after its first wave, and the commits since then (trim drift handling, twice as many runs as cores, units declared as printed, a longer test-mode limit) were checked bench by bench with `signoff sim`, not by a whole CI run. The test-mode record had not finished when this was written, so test_mode_tone has no figure yet. CI's wall time will be recorded here from the first whole run.
+
 ## Repository
 
 | Folder | Contents |

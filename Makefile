@@ -11,10 +11,13 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.s
 BLOCKS := $(basename $(notdir $(wildcard netlist/*.sp)))
 WIRED := $(addprefix build/wired/,$(addsuffix .sp,$(BLOCKS)))
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
-# Ten whole-circuit records outnumber eight cores, so signoff starts twice as
-# many runs as there are cores and the kernel shares them, rather than leaving
-# a second wave of long runs. Each ngspice run stays on one thread.
-SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+# signoff starts its runs in the order of the specification's rows, so the
+# test-mode record would wait behind the trim samples and block benches for a
+# free slot. Four slots a core let all 28 runs start at once and the kernel
+# share the cores, so the ten whole-circuit records end together, near the
+# total CPU time over the cores, rather than in a second wave. Each ngspice run
+# stays on one thread.
+SIGNOFF_JOBS ?= $(shell echo $$(( 4 * $$(nproc) )))
 CORNER_NAME := $(or $(filter $(CORNER),tt ss_cold ff_hot),$(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot))
 
 .PHONY: all build wired sim test unit signoff pending dtest trim layout model clean

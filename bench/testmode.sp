@@ -57,6 +57,11 @@ cbs bs 0 10f
 * because looser tolerances stall with "timestep too small".
 .tran 10n 106.32u uic
 .control
+* ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device
+* is in it, which made this record about 2.5 times as long as a conversion
+* record. The stimulus generator only changes its outputs at clock edges, which
+* are breakpoints, so the analog part keeps the default trtol of the others.
+set xtrtol=7
 option reltol=1e-4
 stop when time = 2u
 run

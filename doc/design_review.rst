@@ -85,10 +85,11 @@ failing case. A second review of the plan added the cases S1 to S4.
      - high
      - The model comparison is to reuse the conversion runs. Planted circuit
        faults aim at block benches. One clock of the whole deck was timed
-       before the record lengths were fixed. It took about 9 s, not 3 s, so
+       before the record lengths were fixed. It took about 11 s, not 3 s, so
        the warm-up was cut to 16 clocks and the records are 16 + 256 clocks,
-       the test-mode tone at exactly fs/256 (design note on whole-circuit run
-       time).
+       the test-mode tone at exactly fs/256. The test-mode record keeps the
+       default trtol that ngspice would lower for its XSPICE devices, and all
+       sign-off runs start at once (design note on whole-circuit run time).
      - CI wall time and the clock time in the README
    * - D7
      - A plain stimulus modulator drives integrator 1 to 2.0 V differential

@@ -32,32 +32,32 @@ INP, INN --> [integ1] ------> [integ2] ------> [comparator] --Y--> [leveldown] -
 
 ## Results
 
-Every figure below comes from the schematics with estimated wire loads (build/wired/), all simulated on 2026-12-20. Rows that the specification judges on an extracted layout are held to the schematic until integrator 1 is drawn. "CI run" is `.ci/run` on a clean clone of the first commit, which finished the eight conversion records of its first wave and was then stopped, because two trim samples stalled in their -40 C power-up (fixed since, see doc/notes/whole-circuit-run-time.md). The other runs are `signoff sim` of the named bench on the netlists as committed.
+Every figure below comes from the schematics with estimated wire loads (build/wired/), all simulated on 2026-12-20 and 2026-12-21. Rows that the specification judges on an extracted layout are held to the schematic until integrator 1 is drawn. "CI run" is `.ci/run` on a clean clone of commit 86c37de with an empty HOME, which ended with SIGNOFF OPEN (everything that failed is on the pending list) after 5,133 s. The other runs are `signoff sim` of the named bench on the netlists as committed.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| ota1_gain | at least 60 dB | 65.2 dB (70.0 at ff_hot) | ss_cold | schematic | `signoff sim` of ota1, three corners |
-| ota1_phase_margin | at least 60 deg | 85.7 deg | ff_hot | schematic | same |
-| ota1_cm_phase_margin | at least 60 deg | 86.1 deg | ss_cold | schematic | same |
-| ota2_phase_margin | at least 60 deg | 83.3 deg (tt), 83.8 deg (ss_cold), no figure at ff_hot | tt, ss_cold | schematic | `signoff sim` of ota2, three corners; pending |
+| ota1_gain | at least 60 dB | 65.2 dB (70.0 at ff_hot) | ss_cold | schematic | CI run, three corners |
+| ota1_phase_margin | at least 60 deg | 85.7 deg | ff_hot | schematic | CI run |
+| ota1_cm_phase_margin | at least 60 deg | 86.1 deg | ss_cold | schematic | CI run |
+| ota2_phase_margin | at least 60 deg | 83.3 deg (tt), 83.8 deg (ss_cold), no figure at ff_hot | tt, ss_cold | schematic | `signoff sim` of ota2; in the CI run ff_hot again printed no figure; pending |
 | ota2_cm_phase_margin | at least 60 deg | 71.0 deg (tt), 70.3 deg (ss_cold), no figure at ff_hot | tt, ss_cold | schematic | same; pending |
-| settling | at most 150 ns | 54.2 ns | ss_cold | schematic | `signoff sim` of settle |
-| bias_startup | at most 10 us | 0.35 us | ff_hot (worst) | schematic | `signoff sim` of bias, three corners |
-| trim_range_up | at least 15 mV | 15.41 to 15.49 mV | tt, six samples | schematic | `signoff sim` of trim, six samples |
-| trim_range_down | at least 15 mV | 15.42 to 15.47 mV | tt, six samples | schematic | same |
-| trim_residual | at most 1 mV | 0.05 to 0.19 mV | tt, six samples | schematic | same |
-| trim_drift (stretch) | at most 1 mV | 0.11 to 0.56 mV on samples 2 to 4; not measured on samples 1, 5 and 6, whose -40 C power-up stalled | tt | schematic | same |
-| levelup_low_vddd (own) | 0 failures | 0 | ss_cold, VDDA 3.6 V, VDDD 1.08 V | schematic | `signoff sim` of shifters |
-| clock_low_vddd (own) | at least 4 ns | 6.3 ns | ss_cold, VDDA 3.6 V, VDDD 1.08 V | schematic | `signoff sim` of clockgen |
-| conversion | at most 3 mV | 0.073 mV (tt), 0.147 mV (ss_cold), 0.049 mV (ff_hot) | worst of -0.7, 0.05 and 0.6 V at each corner | schematic | CI run; ff_hot at 0.6 V: `signoff sim` of modulator |
+| settling | at most 150 ns | 54.2 ns | ss_cold | schematic | CI run |
+| bias_startup | at most 10 us | 0.35 us | ff_hot (worst) | schematic | CI run, three corners |
+| trim_range_up | at least 15 mV | 15.41 to 15.49 mV | tt, six samples | schematic | CI run |
+| trim_range_down | at least 15 mV | 15.42 to 15.47 mV | tt, six samples | schematic | CI run |
+| trim_residual | at most 1 mV | 0.05 to 0.19 mV | tt, six samples | schematic | CI run |
+| trim_drift (stretch) | at most 1 mV | 0.11 to 0.56 mV on samples 2 to 4; not measured on samples 1, 5 and 6, whose -40 C power-up stalled | tt | schematic | CI run |
+| levelup_low_vddd (own) | 0 failures | 0 | ss_cold, VDDA 3.6 V, VDDD 1.08 V | schematic | CI run |
+| clock_low_vddd (own) | at least 4 ns | 6.3 ns | ss_cold, VDDA 3.6 V, VDDD 1.08 V | schematic | CI run |
+| conversion | at most 3 mV | 0.073 mV (tt), 0.147 mV (ss_cold), 0.049 mV (ff_hot) | worst of -0.7, 0.05 and 0.6 V at each corner | schematic | CI run |
 | power | at most 1.6 mW | 1.20 mW (1.15 mW from VDDA, 0.05 mW from the references) | tt | schematic | CI run |
-| test_mode_tone | at most 0.1 dB | not measured in a finished run yet: the test-mode record takes about an hour of CPU, and the first one was still running when this table was written | tt | schematic | CI |
+| test_mode_tone | at most 0.1 dB | 0.044 dB | tt | schematic | CI run, and the same figure from `signoff sim` of testmode |
 | sndr, test_mode_gap, model_agreement | | not built | | model | pending |
 | stimgen bench and flow rows | | not built | | | pending |
 
 ![Integrator 1 output and bitstream](doc/modulator_tt_0v6.png)
 
-The figure shows integrator 1's differential output and the bitstream BS over the whole conversion record at tt with a 0.6 V input, from the CI run (schematic). The bitstream is high for about 80 % of the clocks, as (1 + 0.6)/2 predicts, and the first microsecond is the supply ramp. `make sim` draws the same plot for any corner.
+The figure shows integrator 1's differential output and the bitstream BS over the whole conversion record at tt with a 0.6 V input, from the clean-clone CI run of the first commit (schematic; the circuits have not changed since). The bitstream is high for about 80 % of the clocks, as (1 + 0.6)/2 predicts, and the first microsecond is the supply ramp. `make sim` draws the same plot for any corner.
 
 OTA1's gain falls from 65.4 dB at the balanced point to 61.7 dB with the outputs 0.8 V off VCMO at ss_cold (ota1 bench, gain_swing_db). The model must follow that curve when it is built.
 
@@ -97,7 +97,7 @@ Schematics are simulated from build/wired/, where scripts/wire.tcl adds an estim
 
 Benches drive INP and INN through 500 ohm each, VREF and VREFT through 10 ohm each from one 1 V source with 100 nF at each pin, CLK and the logic pins through 50 ohm with 1 ns edges, and the supplies through 1 ohm.
 
-The whole circuit's operating point never converges with ngspice here (capacitor-only summing nodes and latches), so the whole-circuit benches start with `uic` and ramp the supplies over the first microsecond. Their first 16 clocks therefore include the power-up, and the 256 clocks after them fill one sinc2 window. They run at reltol 5e-4, because the default 1e-3 stalls with "timestep too small" on clock edges (doc/notes/whole-circuit-run-time.md); a conversion run that still stalls is run again at 2e-4 and says so in its log.
+The whole circuit's operating point never converges with ngspice here (capacitor-only summing nodes and latches), so the whole-circuit benches start with `uic` and ramp the supplies over the first microsecond. Their first 16 clocks therefore include the power-up, and the 256 clocks after them fill one sinc2 window. They run at reltol 5e-4, because the default 1e-3 stalls with "timestep too small" on clock edges (design note "Whole-circuit run time and stalled transients"); a conversion run that still stalls is run again at 2e-4 and says so in its log. ngspice would lower trtol from 7 to 1 for the whole test-mode deck because of its XSPICE devices; the deck keeps 7.
 
 bench/comparator.sp checks the comparator alone (resolution time, and decisions at ±0.5 mV and ±1 mV at common modes of 1.2 V and 2.1 V). It is a design check that no row names, so it is not in the sign-off configuration and CI does not run it.
 
@@ -105,9 +105,11 @@ The trim search runs on transistors. Integrator 1 runs with the real clock gener
 
 ## Run time
 
-One clock of the whole modulator costs about 10.7 s of CPU at tt with gear integration at reltol 5e-4: a conversion record of 16 + 256 clocks took 2,900 s of ngspice time at each corner in the CI run. The first assembled deck took 25 s a clock. The ten whole-circuit records (nine conversion runs and one test-mode run) outnumber the eight cores. With one run a core, the CI run finished its first wave of eight conversion records after 48 minutes, and the second wave would have ended near 113 minutes. `make test` therefore lets signoff start twice as many runs as there are cores, so that the kernel shares them. From the CPU times (about 610 CPU-minutes in all) a whole CI run should then take about 80 minutes on eight cores; a whole run with this setting has not been timed yet. Either way CI runs well past its 30-minute aim, and nothing that a row needs was shortened.
+One clock of the whole modulator costs about 11 s of CPU at tt with gear integration at reltol 5e-4; the first assembled deck took 25 s. In the CI run each conversion record of 16 + 256 clocks took about 50 CPU-minutes (4,650 to 4,770 s of wall time while sharing the cores), and the test-mode record just under an hour of CPU. The device models dominate: each sg13_hv device brings seven inner nodes, and 80 % of the time goes into evaluating them. Faster solver settings stall (design note "Whole-circuit run time and stalled transients").
 
-No whole `.ci/run` has yet ended on a clean clone. The one clean-clone run (first commit) was stopped after its first wave, and the commits since then (trim drift handling, twice as many runs as cores, units declared as printed, a longer test-mode limit) were checked bench by bench with `signoff sim`, not by a whole CI run. The test-mode record had not finished when this was written, so test_mode_tone has no figure yet. CI's wall time will be recorded here from the first whole run.
+The ten whole-circuit records outnumber the eight cores, and signoff starts its runs in the order of the specification's rows. `make test` therefore gives signoff four slots a core, so all 28 runs start at once and the kernel shares the cores; the long records then end together rather than in a second wave.
+
+CI wall time: 5,133 s (86 minutes) for the whole `.ci/run` on a clean clone of commit 86c37de on eight cores, of which 5,114 s were the specification's rows, 17 s the planted fault and the rest the build and unit tests. One other ngspice run (the same test-mode record, run on its own to get its figure early) shared the machine for the first 75 minutes. CI runs well past its 30-minute aim; nothing that a row needs was shortened, since the 256 clocks fill the one sinc2 window that each conversion figure needs, and the 16 warm-up clocks cover the power-up.
 
 ## Repository
 

@@ -35,3 +35,5 @@ Solver settings tried on the same six clocks after a power-up at reltol 1e-4 (CP
 | trapezoidal, reltol 5e-4 | 67 s | ran six clocks; a full record stalled at 5.5 us, and with KLU at 16 us |
 
 Every stall came about 27 ns after a rising CLK edge, where the clock generator's late phase-1 tap switches and PH1 and STROBE rise, and every one reported node VDDA with the step cut to 1.25e-20 s. A step cut that far that still does not converge points at numerical noise rather than at the circuit, such as currents through the milliohm bulk resistors inside each device, but the stalling device was not found. Gear at reltol 5e-4 stays, since it is the only setting that has run every record to its end.
+
+With the test-mode record at the default trtol and every run started at once, the whole CI run on a clean clone ended in 5,133 s, with each conversion record at about 50 CPU-minutes and the test-mode record just under an hour; the test-mode tone gain error was 0.044 dB.

@@ -58,9 +58,10 @@ cbs bs 0 10f
 .tran 10n 106.32u uic
 .control
 * ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device
-* is in it, which made this record about 2.5 times as long as a conversion
-* record. The stimulus generator only changes its outputs at clock edges, which
-* are breakpoints, so the analog part keeps the default trtol of the others.
+* is in it; at trtol 1 this record had not ended after more than an hour of
+* CPU. The stimulus generator changes its outputs only after CLK edges, where
+* the clock source already sets breakpoints, so the analog part keeps the
+* default trtol of the conversion records.
 set xtrtol=7
 option reltol=1e-4
 stop when time = 2u

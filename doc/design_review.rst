@@ -42,7 +42,9 @@ failing case. A second review of the plan added the cases S1 to S4.
        to the value a short transient gives it in the same phase. The run
        fails if a tied node ends more than 10 mV away. Gain is output over
        summing-node voltage at 100 Hz, margin is taken from the loop gain.
-       The ota2 bench ties through 1 Tohm. The ota1 bench ties through
+       The ota2 bench ties through 1 Tohm; at ff_hot leakage moves its
+       tied nodes past 10 mV, so its two margins print no figure there and
+       stay pending (design note on the OTA2 bench ties). The ota1 bench ties through
        1 Gohm, because Newton fails beside cap_cmim's 55 mohm series
        resistor with ties of 10 Gohm or more; neither of its figures depends
        on the tie (design note on the OTA1 bench ties).
@@ -85,7 +87,7 @@ failing case. A second review of the plan added the cases S1 to S4.
      - high
      - The model comparison is to reuse the conversion runs. Planted circuit
        faults aim at block benches. One clock of the whole deck was timed
-       before the record lengths were fixed. It took about 11 s, not 3 s, so
+       before the record lengths were fixed. It took about 11 s of CPU, not 3 s (clean-clone CI runs), so
        the warm-up was cut to 16 clocks and the records are 16 + 256 clocks,
        the test-mode tone at exactly fs/256. The test-mode record keeps the
        default trtol that ngspice would lower for its XSPICE devices, and all

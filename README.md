@@ -105,7 +105,7 @@ The trim search runs on transistors. Integrator 1 runs with the real clock gener
 
 ## Run time
 
-One clock of the whole modulator costs about 11 s of CPU at tt with gear integration at reltol 5e-4; the first assembled deck took 25 s. In the CI run each conversion record of 16 + 256 clocks took about 50 CPU-minutes (4,650 to 4,770 s of wall time while sharing the cores), and the test-mode record just under an hour of CPU. The device models dominate: each sg13_hv device brings seven inner nodes, and 80 % of the time goes into evaluating them. Faster solver settings stall (design note "Whole-circuit run time and stalled transients").
+All figures in this section are schematic runs with estimated wire loads. One clock of the whole modulator costs about 11 s of CPU at tt with gear integration at reltol 5e-4; the first assembled deck took 25 s. In the CI run (commit 86c37de) each conversion record of 16 + 256 clocks took about 50 CPU-minutes (4,650 to 4,770 s of wall time while sharing the cores). The test-mode record took just under an hour of CPU in `signoff sim` of testmode at tt. The device models dominate: each sg13_hv device brings seven inner nodes, and in an ngspice profile of six clocks of the conversion deck at tt, 80 % of the time went into evaluating them. Faster solver settings stall (design note "Whole-circuit run time and stalled transients").
 
 The ten whole-circuit records outnumber the eight cores, and signoff starts its runs in the order of the specification's rows. `make test` therefore gives signoff four slots a core, so all 28 runs start at once and the kernel shares the cores; the long records then end together rather than in a second wave.
 

@@ -14,9 +14,9 @@ The conversion error is limited by the 256-bit sinc2 window to a few hundredths 
 
 ## Second look (2026-12-20, later session)
 
-The first whole CI run with twice as many slots as cores did not end within CI's two hours. Two causes were found, both measured with ngspice directly on the conversion deck at tt (0.05 V) and on the test-mode deck.
+The first whole CI run with twice as many slots as cores did not end within CI's two hours. Two causes were found: one in the test-mode deck's log, the other by reading how signoff orders its runs. The profile and the solver table below are ngspice runs of the conversion deck at tt and 0.05 V (schematic with estimated wire loads).
 
-The test-mode record ran at trtol 1, not 7. ngspice lowers trtol for the whole circuit as soon as an XSPICE device is in it, and prints "Reducing trtol to 1 for xspice 'A' devices". That takes smaller steps everywhere, and the record took well over an hour of CPU. The stimulus generator changes its outputs only on clock edges, which are breakpoints anyway, so the test-mode deck now sets `xtrtol=7` and its analog part runs with the same time-step control as the conversion records.
+The test-mode record ran at trtol 1, not 7. ngspice lowers trtol for the whole circuit as soon as an XSPICE device is in it, and prints "Reducing trtol to 1 for xspice 'A' devices". That takes smaller steps everywhere, and the record had not ended after more than an hour of CPU (earlier session). The stimulus generator changes its outputs only on clock edges, which are breakpoints anyway, so the test-mode deck now sets `xtrtol=7` and its analog part runs with the same time-step control as the conversion records.
 
 signoff starts its runs in the order of the specification's rows, the conversion records first and the test-mode record near the end. With two slots a core the test-mode record waited behind the trim samples and the block benches, and then ran at trtol 1 beside them. `make test` now gives signoff four slots a core, so all 28 runs start at once and the long ones end together.
 
@@ -36,4 +36,4 @@ Solver settings tried on the same six clocks after a power-up at reltol 1e-4 (CP
 
 Every stall came about 27 ns after a rising CLK edge, where the clock generator's late phase-1 tap switches and PH1 and STROBE rise, and every one reported node VDDA with the step cut to 1.25e-20 s. A step cut that far that still does not converge points at numerical noise rather than at the circuit, such as currents through the milliohm bulk resistors inside each device, but the stalling device was not found. Gear at reltol 5e-4 stays, since it is the only setting that has run every record to its end.
 
-With the test-mode record at the default trtol and every run started at once, the whole CI run on a clean clone ended in 5,133 s, with each conversion record at about 50 CPU-minutes and the test-mode record just under an hour; the test-mode tone gain error was 0.044 dB.
+With the test-mode record at the default trtol and every run started at once, the whole CI run on a clean clone of commit 86c37de ended in 5,133 s (schematic figures), with each conversion record at about 50 CPU-minutes and the test-mode record just under an hour; the test-mode tone gain error was 0.044 dB.

@@ -32,7 +32,7 @@ INP, INN --> [integ1] ------> [integ2] ------> [comparator] --Y--> [leveldown] -
 
 ## Results
 
-Every figure below comes from the schematics with estimated wire loads (build/wired/), all simulated on 2026-12-20 and 2026-12-21. Rows that the specification judges on an extracted layout are held to the schematic until integrator 1 is drawn. "CI run" is `.ci/run` on a clean clone of commit 86c37de with an empty HOME, which ended with SIGNOFF OPEN (everything that failed is on the pending list) after 5,133 s. The other runs are `signoff sim` of the named bench on the netlists as committed.
+Every figure below comes from the schematics with estimated wire loads (build/wired/), all simulated on 2026-12-20 and 2026-12-21. Rows that the specification judges on an extracted layout are held to the schematic until integrator 1 is drawn. "CI run" is `.ci/run` on a clean clone of commit 86c37de with an empty HOME, which ended with SIGNOFF OPEN (everything that failed is on the pending list) after 5,133 s. A second clean-clone `.ci/run`, of commit 1e4208f (comments and docs changed since 86c37de), printed the same figures for every row and ended with SIGNOFF OPEN and exit code 0 after 4,794 s. The other runs are `signoff sim` of the named bench on the netlists as committed.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -109,7 +109,7 @@ All figures in this section are schematic runs with estimated wire loads. One cl
 
 The ten whole-circuit records outnumber the eight cores, and signoff starts its runs in the order of the specification's rows. `make test` therefore gives signoff four slots a core, so all 28 runs start at once and the kernel shares the cores; the long records then end together rather than in a second wave.
 
-CI wall time: 5,133 s (86 minutes) for the whole `.ci/run` on a clean clone of commit 86c37de on eight cores, of which 5,114 s were the specification's rows, 17 s the planted fault and the rest the build and unit tests. One other ngspice run (the same test-mode record, run on its own to get its figure early) shared the machine for the first 75 minutes. CI runs well past its 30-minute aim; nothing that a row needs was shortened, since the 256 clocks fill the one sinc2 window that each conversion figure needs, and the 16 warm-up clocks cover the power-up.
+CI wall time: 5,133 s (86 minutes) for the whole `.ci/run` on a clean clone of commit 86c37de on eight cores, of which 5,114 s were the specification's rows, 17 s the planted fault and the rest the build and unit tests. One other ngspice run (the same test-mode record, run on its own to get its figure early) shared the machine for the first 75 minutes. The second run, of commit 1e4208f with nothing else on the machine, took 4,794 s (80 minutes), with conversion records of 4,195 to 4,303 s. CI runs well past its 30-minute aim; nothing that a row needs was shortened, since the 256 clocks fill the one sinc2 window that each conversion figure needs, and the 16 warm-up clocks cover the power-up.
 
 ## Repository
 

@@ -10,7 +10,7 @@ vssa VSSA 0 0
 * 2.56 MHz clock with 1 ns edges, rising at 100 ns + k * 390.625 ns
 vclk clksrc 0 pulse(0 {vddd} 99.5n 1n 1n 194.3125n 390.625n)
 rclk clksrc CLK 50
-xclock VDDA VSSA VDDD CLK PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB STROBE clockgen
+xclock VDDA VSSA VDDD CLK PH1 PH1B PH1E PH2 PH2B PH2E STROBE clockgen
 
 * inputs as OTA2 drives them, changed in mid PH2 before each decision
 * A first strobe at -1 mV sets Y low. Decisions 1 to 4 then sit at 1.2 V common

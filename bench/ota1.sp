@@ -20,22 +20,18 @@ rinn insrc INN 500
 vph1 ph1s 0 dc {vdd*hold1} pulse(0 {vdd} 4n 1n 1n 184n 390.625n)
 vph1b ph1bs 0 dc {vdd*(1-hold1)} pulse({vdd} 0 4n 1n 1n 184n 390.625n)
 vph1e ph1es 0 dc {vdd*hold1} pulse(0 {vdd} 4n 1n 1n 181n 390.625n)
-vph1eb ph1ebs 0 dc {vdd*(1-hold1)} pulse({vdd} 0 4n 1n 1n 181n 390.625n)
 vph2 ph2s 0 dc {vdd*(1-hold1)} pulse(0 {vdd} 199.3125n 1n 1n 184n 390.625n)
 vph2b ph2bs 0 dc {vdd*hold1} pulse({vdd} 0 199.3125n 1n 1n 184n 390.625n)
 vph2e ph2es 0 dc {vdd*(1-hold1)} pulse(0 {vdd} 199.3125n 1n 1n 181n 390.625n)
-vph2eb ph2ebs 0 dc {vdd*hold1} pulse({vdd} 0 199.3125n 1n 1n 181n 390.625n)
 vstrobe strobes 0 dc {vdd*hold1} pulse(0 {vdd} 6n 1n 1n 180n 390.625n)
 vy ys 0 dc {vdd} pulse(0 {vdd} 99n 1n 1n 389.625n 781.25n)
 vyb ybs 0 dc 0 pulse({vdd} 0 99n 1n 1n 389.625n 781.25n)
 rph1 ph1s PH1 50
 rph1b ph1bs PH1B 50
 rph1e ph1es PH1E 50
-rph1eb ph1ebs PH1EB 50
 rph2 ph2s PH2 50
 rph2b ph2bs PH2B 50
 rph2e ph2es PH2E 50
-rph2eb ph2ebs PH2EB 50
 rstrobe strobes STROBE 50
 ry ys Y 50
 ryb ybs YB 50
@@ -63,7 +59,7 @@ xnet VDDA VSSA INP INN VREF VREFT VCMI PH1 PH1B PH1E PH2 PH2B PH2E Y YB TEST STA
 + T0 T1 T2 T3 T4 T5 SUMP SUMN OUTP OUTN integ1_net
 
 * next stages
-xload VDDA VSSA OUTP OUTN VREF VCMI VCMO IB2 PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
+xload VDDA VSSA OUTP OUTN VREF VCMI VCMO IB2 PH1 PH1B PH1E PH2 PH2B PH2E
 + Y YB OUT2P OUT2N integ2
 xcomp VDDA VSSA OUT2P OUT2N STROBE cy cyb comparator
 

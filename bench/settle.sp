@@ -45,11 +45,11 @@ rtrim4 lowsrc T4 50
 rtrim5 lowsrc T5 50
 
 * blocks
-xclock VDDA VSSA VDDD CLK PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB STROBE clockgen
+xclock VDDA VSSA VDDD CLK PH1 PH1B PH1E PH2 PH2B PH2E STROBE clockgen
 xbias VDDA VSSA IB1 IB2 VCMO bias
-xdut VDDA VSSA INP INN VREF VREFT VCMI VCMO IB1 PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
+xdut VDDA VSSA INP INN VREF VREFT VCMI VCMO IB1 PH1 PH1B PH1E PH2 PH2B PH2E
 + Y YB TEST STA STB T0 T1 T2 T3 T4 T5 OUTP OUTN integ1
-xload VDDA VSSA OUTP OUTN VREF VCMI VCMO IB2 PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
+xload VDDA VSSA OUTP OUTN VREF VCMI VCMO IB2 PH1 PH1B PH1E PH2 PH2B PH2E
 + Y YB OUT2P OUT2N integ2
 xcomp VDDA VSSA OUT2P OUT2N STROBE cy cyb comparator
 

@@ -141,7 +141,7 @@ vtrim5 trim5_source 0 dc 0
 rtrim5 trim5_source trim5 50
 
 * blocks as the top level joins them
-xclock vdda 0 vddd clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb strobe clockgen
+xclock vdda 0 vddd clk ph1 ph1b ph1e ph2 ph2b ph2e strobe clockgen
 xbias vdda 0 ib1 ib2 vcmo bias
 xup_test vdda vddd 0 test_en test testb levelup
 xup_sta vdda vddd 0 stim_a sta stab levelup
@@ -152,11 +152,11 @@ xup_trim2 vdda vddd 0 trim2 tr2 tr2b levelup
 xup_trim3 vdda vddd 0 trim3 tr3 tr3b levelup
 xup_trim4 vdda vddd 0 trim4 tr4 tr4b levelup
 xup_trim5 vdda vddd 0 trim5 tr5 tr5b levelup
-xinteg1 vdda 0 inp inn vref vreft vcmi vcmo ib1 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
+xinteg1 vdda 0 inp inn vref vreft vcmi vcmo ib1 ph1 ph1b ph1e ph2 ph2b ph2e
 + y yb test sta stb tr0 tr1 tr2 tr3 tr4 tr5 outp outn integ1
 
 * integrator 2 as the load
-xinteg2 vdda 0 outp outn vref vcmi vcmo ib2 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
+xinteg2 vdda 0 outp outn vref vcmi vcmo ib2 ph1 ph1b ph1e ph2 ph2b ph2e
 + y yb out2p out2n integ2
 
 .save v(outp) v(outn)

@@ -1,6 +1,6 @@
 * Kowsig clock generator
 
-.subckt clockgen VDDA VSSA VDDD CLK PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB STROBE
+.subckt clockgen VDDA VSSA VDDD CLK PH1 PH1B PH1E PH2 PH2B PH2E STROBE
 
 * CLK complement at VDDD
 xmi1p clkb_d CLK VDDD VDDD sg13_hv_pmos w=3u l=0.4u      ; hv device at 1.08 V, only 0.2 V overdrive at ss_cold
@@ -35,8 +35,6 @@ xd24 d23 p2 VDDA VSSA clockgen_inv wn=0.3u wp=0.6u l=3u  ; late tap
 * phase 1 drivers
 xpe1a e1 pe1a VDDA VSSA clockgen_inv wn=1u wp=2u         ; predriver, fanout 4
 xpe1 pe1a PH1E VDDA VSSA clockgen_inv wn=4u wp=8u        ; about 250 fF of switch gates
-xpe1c pe1a pe1c VDDA VSSA clockgen_inv wn=0.6u wp=1.2u   ; complement, one stage behind
-xpe1b pe1c PH1EB VDDA VSSA clockgen_inv wn=2u wp=4u      ; PMOS gates only, about 60 fF
 xp1a p1 p1a VDDA VSSA clockgen_inv wn=1u wp=2u           ; predriver, fanout 4
 xp1 p1a PH1 VDDA VSSA clockgen_inv wn=4u wp=8u           ; about 250 fF of switch gates
 xp1c p1a p1c VDDA VSSA clockgen_inv wn=0.6u wp=1.2u      ; complement, one stage behind
@@ -46,8 +44,6 @@ xfb1 PH1B fb1 VDDA VSSA clockgen_inv wn=0.6u wp=1.2u     ; feedback from the dri
 * phase 2 drivers
 xpe2a e2 pe2a VDDA VSSA clockgen_inv wn=1u wp=2u         ; predriver, fanout 4
 xpe2 pe2a PH2E VDDA VSSA clockgen_inv wn=4u wp=8u        ; about 250 fF of switch gates
-xpe2c pe2a pe2c VDDA VSSA clockgen_inv wn=0.6u wp=1.2u   ; complement, one stage behind
-xpe2b pe2c PH2EB VDDA VSSA clockgen_inv wn=2u wp=4u      ; PMOS gates only, about 60 fF
 xp2a p2 p2a VDDA VSSA clockgen_inv wn=1u wp=2u           ; predriver, fanout 4
 xp2 p2a PH2 VDDA VSSA clockgen_inv wn=4u wp=8u           ; about 250 fF of switch gates
 xp2c p2a p2c VDDA VSSA clockgen_inv wn=0.6u wp=1.2u      ; complement, one stage behind

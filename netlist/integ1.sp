@@ -1,6 +1,6 @@
 * Kowsig integrator 1
 
-.subckt integ1 VDDA VSSA INP INN VREF VREFT VCMI VCMO IB1 PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
+.subckt integ1 VDDA VSSA INP INN VREF VREFT VCMI VCMO IB1 PH1 PH1B PH1E PH2 PH2B PH2E
 + Y YB TEST STA STB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUTP OUTN
 xota VDDA VSSA IB1 SUMN SUMP OUTP OUTN CMFB VBN integ1_ota
 xcmfb VDDA VSSA OUTP OUTN VCMO VBN CMFB PH1 PH1B PH2 PH2B integ1_cmfb
@@ -151,10 +151,36 @@ xtb4 TRIM4 trim4b VDDA VSSA integ1_inv
 
 * trim array, P side
 xct0p trp tp0 cap_cmim w=1.78u l=1.77u                         ; 5 fF unit, 0.5 mV on 1 pF at 0.1 V
-xct1p trp tp1 cap_cmim w=1.78u l=1.77u m=2                     ; 2 units
-xct2p trp tp2 cap_cmim w=1.78u l=1.77u m=4                     ; 4 units
-xct3p trp tp3 cap_cmim w=1.78u l=1.77u m=8                     ; 8 units
-xct4p trp tp4 cap_cmim w=1.78u l=1.77u m=16                    ; 16 units
+xct1p_0 trp tp1 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 1 of 2, own mismatch draw
+xct1p_1 trp tp1 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 2 of 2, own mismatch draw
+xct2p_0 trp tp2 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 1 of 4, own mismatch draw
+xct2p_1 trp tp2 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 2 of 4, own mismatch draw
+xct2p_2 trp tp2 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 3 of 4, own mismatch draw
+xct2p_3 trp tp2 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 4 of 4, own mismatch draw
+xct3p_0 trp tp3 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 1 of 8, own mismatch draw
+xct3p_1 trp tp3 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 2 of 8, own mismatch draw
+xct3p_2 trp tp3 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 3 of 8, own mismatch draw
+xct3p_3 trp tp3 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 4 of 8, own mismatch draw
+xct3p_4 trp tp3 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 5 of 8, own mismatch draw
+xct3p_5 trp tp3 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 6 of 8, own mismatch draw
+xct3p_6 trp tp3 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 7 of 8, own mismatch draw
+xct3p_7 trp tp3 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 8 of 8, own mismatch draw
+xct4p_0 trp tp4 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 1 of 16, own mismatch draw
+xct4p_1 trp tp4 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 2 of 16, own mismatch draw
+xct4p_2 trp tp4 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 3 of 16, own mismatch draw
+xct4p_3 trp tp4 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 4 of 16, own mismatch draw
+xct4p_4 trp tp4 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 5 of 16, own mismatch draw
+xct4p_5 trp tp4 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 6 of 16, own mismatch draw
+xct4p_6 trp tp4 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 7 of 16, own mismatch draw
+xct4p_7 trp tp4 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 8 of 16, own mismatch draw
+xct4p_8 trp tp4 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 9 of 16, own mismatch draw
+xct4p_9 trp tp4 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 10 of 16, own mismatch draw
+xct4p_10 trp tp4 cap_cmim w=1.78u l=1.77u                      ; 5 fF unit 11 of 16, own mismatch draw
+xct4p_11 trp tp4 cap_cmim w=1.78u l=1.77u                      ; 5 fF unit 12 of 16, own mismatch draw
+xct4p_12 trp tp4 cap_cmim w=1.78u l=1.77u                      ; 5 fF unit 13 of 16, own mismatch draw
+xct4p_13 trp tp4 cap_cmim w=1.78u l=1.77u                      ; 5 fF unit 14 of 16, own mismatch draw
+xct4p_14 trp tp4 cap_cmim w=1.78u l=1.77u                      ; 5 fF unit 15 of 16, own mismatch draw
+xct4p_15 trp tp4 cap_cmim w=1.78u l=1.77u                      ; 5 fF unit 16 of 16, own mismatch draw
 xmb0p tp0 TRIM0 tsp VSSA sg13_hv_nmos w=1u l=0.45u             ; bit select, passes 0.1 V
 xmb1p tp1 TRIM1 tsp VSSA sg13_hv_nmos w=1u l=0.45u             ; bit select
 xmb2p tp2 TRIM2 tsp VSSA sg13_hv_nmos w=1u l=0.45u             ; bit select
@@ -170,10 +196,36 @@ xmtip trp PH2E SUMP VSSA sg13_hv_nmos w=1u l=0.45u             ; right plate to 
 
 * trim array, N side
 xct0n trn tn0 cap_cmim w=1.78u l=1.77u                         ; 5 fF unit
-xct1n trn tn1 cap_cmim w=1.78u l=1.77u m=2                     ; 2 units
-xct2n trn tn2 cap_cmim w=1.78u l=1.77u m=4                     ; 4 units
-xct3n trn tn3 cap_cmim w=1.78u l=1.77u m=8                     ; 8 units
-xct4n trn tn4 cap_cmim w=1.78u l=1.77u m=16                    ; 16 units
+xct1n_0 trn tn1 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 1 of 2, own mismatch draw
+xct1n_1 trn tn1 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 2 of 2, own mismatch draw
+xct2n_0 trn tn2 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 1 of 4, own mismatch draw
+xct2n_1 trn tn2 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 2 of 4, own mismatch draw
+xct2n_2 trn tn2 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 3 of 4, own mismatch draw
+xct2n_3 trn tn2 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 4 of 4, own mismatch draw
+xct3n_0 trn tn3 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 1 of 8, own mismatch draw
+xct3n_1 trn tn3 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 2 of 8, own mismatch draw
+xct3n_2 trn tn3 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 3 of 8, own mismatch draw
+xct3n_3 trn tn3 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 4 of 8, own mismatch draw
+xct3n_4 trn tn3 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 5 of 8, own mismatch draw
+xct3n_5 trn tn3 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 6 of 8, own mismatch draw
+xct3n_6 trn tn3 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 7 of 8, own mismatch draw
+xct3n_7 trn tn3 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 8 of 8, own mismatch draw
+xct4n_0 trn tn4 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 1 of 16, own mismatch draw
+xct4n_1 trn tn4 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 2 of 16, own mismatch draw
+xct4n_2 trn tn4 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 3 of 16, own mismatch draw
+xct4n_3 trn tn4 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 4 of 16, own mismatch draw
+xct4n_4 trn tn4 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 5 of 16, own mismatch draw
+xct4n_5 trn tn4 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 6 of 16, own mismatch draw
+xct4n_6 trn tn4 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 7 of 16, own mismatch draw
+xct4n_7 trn tn4 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 8 of 16, own mismatch draw
+xct4n_8 trn tn4 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 9 of 16, own mismatch draw
+xct4n_9 trn tn4 cap_cmim w=1.78u l=1.77u                       ; 5 fF unit 10 of 16, own mismatch draw
+xct4n_10 trn tn4 cap_cmim w=1.78u l=1.77u                      ; 5 fF unit 11 of 16, own mismatch draw
+xct4n_11 trn tn4 cap_cmim w=1.78u l=1.77u                      ; 5 fF unit 12 of 16, own mismatch draw
+xct4n_12 trn tn4 cap_cmim w=1.78u l=1.77u                      ; 5 fF unit 13 of 16, own mismatch draw
+xct4n_13 trn tn4 cap_cmim w=1.78u l=1.77u                      ; 5 fF unit 14 of 16, own mismatch draw
+xct4n_14 trn tn4 cap_cmim w=1.78u l=1.77u                      ; 5 fF unit 15 of 16, own mismatch draw
+xct4n_15 trn tn4 cap_cmim w=1.78u l=1.77u                      ; 5 fF unit 16 of 16, own mismatch draw
 xmb0n tn0 TRIM0 tsn VSSA sg13_hv_nmos w=1u l=0.45u             ; bit select
 xmb1n tn1 TRIM1 tsn VSSA sg13_hv_nmos w=1u l=0.45u             ; bit select
 xmb2n tn2 TRIM2 tsn VSSA sg13_hv_nmos w=1u l=0.45u             ; bit select

@@ -1,6 +1,6 @@
 * Kowsig integrator 2
 
-.subckt integ2 VDDA VSSA INP INN VREF VCMI VCMO IB2 PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
+.subckt integ2 VDDA VSSA INP INN VREF VCMI VCMO IB2 PH1 PH1B PH1E PH2 PH2B PH2E
 + Y YB OUTP OUTN
 xota VDDA VSSA IB2 SUMN SUMP OUTP OUTN CMFB VBN integ2_ota
 xcmfb VDDA VSSA OUTP OUTN VCMO VBN CMFB PH1 PH1B PH2 PH2B integ2_cmfb

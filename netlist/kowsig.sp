@@ -4,7 +4,7 @@
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 BS
 
 * clocks and bias
-xclock VDDA VSSA VDDD CLK PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB STROBE clockgen
+xclock VDDA VSSA VDDD CLK PH1 PH1B PH1E PH2 PH2B PH2E STROBE clockgen
 xbias VDDA VSSA IB1 IB2 VCMO bias
 
 * logic inputs to VDDA
@@ -19,9 +19,9 @@ xup_trim4 VDDA VDDD VSSA TRIM4 T4 T4B levelup
 xup_trim5 VDDA VDDD VSSA TRIM5 T5 T5B levelup
 
 * loop
-xinteg1 VDDA VSSA INP INN VREF VREFT VCMI VCMO IB1 PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
+xinteg1 VDDA VSSA INP INN VREF VREFT VCMI VCMO IB1 PH1 PH1B PH1E PH2 PH2B PH2E
 + Y YB TEST STA STB T0 T1 T2 T3 T4 T5 OUT1P OUT1N integ1
-xinteg2 VDDA VSSA OUT1P OUT1N VREF VCMI VCMO IB2 PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
+xinteg2 VDDA VSSA OUT1P OUT1N VREF VCMI VCMO IB2 PH1 PH1B PH1E PH2 PH2B PH2E
 + Y YB OUT2P OUT2N integ2
 xcompare VDDA VSSA OUT2P OUT2N STROBE Y YB comparator
 

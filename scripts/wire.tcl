@@ -13,19 +13,7 @@ proc fail {message} {
     exit 1
 }
 
-# join continuation lines
-proc cards {text} {
-    set result {}
-    foreach line [split $text \n] {
-        set line [string trimright $line]
-        if {[string match "+*" $line] && [llength $result]} {
-            lset result end "[lindex $result end] [string range $line 1 end]"
-        } else {
-            lappend result $line
-        }
-    }
-    return $result
-}
+source [file join [file dirname [info script]] netlist.tcl]
 
 # count the nets an element touches
 proc element_nets {words} {
@@ -56,7 +44,7 @@ close $handle
 
 set out {}
 set inside ""
-foreach card [cards $text] {
+foreach card [netlist::cards $text] {
     regsub {\s;.*$} $card {} bare
     set words [regexp -all -inline {\S+} $bare]
     set first [string tolower [lindex $words 0]]

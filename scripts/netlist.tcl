@@ -63,8 +63,10 @@ proc netlist::mos_card {device} {
 # Fingers with the same model, gate, bulk, drain and source pair and the same
 # parameters are one device with m equal to their sum. Junction areas and
 # perimeters are averaged over the units, after turning each finger to the
-# first one's drain and source order, so the totals are kept. Use this only
-# where no mismatch acts, because copies made with m share one draw.
+# first one's drain and source order, so the totals are kept. Dummies with
+# every terminal on one net carry no current and no charge, and are dropped.
+# Use this only where no mismatch acts, because copies made with m share one
+# draw.
 proc netlist::merge_fingers {text} {
     set out {}
     set groups [dict create]
@@ -85,6 +87,7 @@ proc netlist::merge_fingers {text} {
         }
         incr before
         lassign [dict get $device nodes] drain gate source bulk
+        if {[llength [lsort -unique -nocase [dict get $device nodes]]] == 1} continue
         set others [dict remove [dict get $device parameters] as ad ps pd m]
         set key [list [dict get $device model] $gate $bulk [lsort [list $drain $source]] [lsort -stride 2 $others]]
         if {![dict exists $groups $key]} { lappend order $key }

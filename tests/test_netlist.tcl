@@ -33,8 +33,8 @@ harness::case "a garbled number fails" {
 
 harness::case "parallel fingers merge and unequal ones stay apart" {
     lassign [netlist::merge_fingers [slurp fingers.sp]] text before after
-    harness::near $before 7 0
-    harness::near $after 3 0
+    harness::near $before 9 0
+    harness::near $after 4 0
     set x0 [card_of $text X0]
     harness::near [dict get $x0 parameters m] 4 0
     set x4 [card_of $text X4]
@@ -59,6 +59,14 @@ harness::case "units already multiplied count by m" {
 harness::case "other cards survive a merge" {
     lassign [netlist::merge_fingers [slurp fingers.sp]] text
     if {![regexp -line {^C0 SUMP OUTP 2.1f$} $text]} { error "the capacitor is gone" }
+}
+
+harness::case "shorted dummies go and a dummy on a signal net stays" {
+    lassign [netlist::merge_fingers [slurp fingers.sp]] text before after
+    harness::near $before 9 0
+    harness::near $after 4 0
+    if {[regexp -line {^X0 VDDA VDDA VDDA VDDA} $text]} { error "the shorted dummy stayed" }
+    if {![regexp -line {^X1 OUT VSSA VSSA VSSA} $text]} { error "the dummy on OUT is gone" }
 }
 
 harness::case "gates move off the summing nets and nothing else does" {

@@ -45,6 +45,13 @@ rtrim4 lowsrc T4 50
 rtrim5 lowsrc T5 50
 
 * blocks
+* The deck includes the other blocks itself, so that it also runs where
+* integrator 1 is the only cell. Where they are cells too, signoff drops these
+* copies of them, and ngspice ignores their repeated helper subcircuits.
+.include "$ROOT/build/wired/clockgen.sp"
+.include "$ROOT/build/wired/bias.sp"
+.include "$ROOT/build/wired/integ2.sp"
+.include "$ROOT/build/wired/comparator.sp"
 xclock VDDA VSSA VDDD CLK PH1 PH1B PH1E PH2 PH2B PH2E STROBE clockgen
 xbias VDDA VSSA IB1 IB2 VCMO bias
 xdut VDDA VSSA INP INN VREF VREFT VCMI VCMO IB1 PH1 PH1B PH1E PH2 PH2B PH2E

@@ -129,9 +129,10 @@ proc netlist::merged {devices} {
 
 # Move MOS gates off some nets of one subcircuit
 
-# moves maps each net to its new net. The subcircuit is renamed and gets the
-# new nets as extra ports. Returns the new text and, for each moved net, the
-# device count and the total width (w times m).
+# moves maps each net to its new net. The subcircuit is renamed and gets as
+# extra ports each moved net that was no port, then the new nets. Returns the
+# new text and, for each moved net, the device count and the total width (w
+# times m).
 proc netlist::move_gates {text subckt name moves} {
     set out {}
     set inside 0
@@ -144,7 +145,11 @@ proc netlist::move_gates {text subckt name moves} {
             if {[string equal -nocase [lindex $words 1] $subckt]} {
                 set inside 1
                 incr found
-                lappend out [join [list .subckt $name {*}[lrange $words 2 end] {*}[dict values $moves]] " "]
+                set ports [lrange $words 2 end]
+                foreach net [dict keys $moves] {
+                    if {[lsearch -nocase -exact $ports $net] < 0} { lappend ports $net }
+                }
+                lappend out [join [list .subckt $name {*}$ports {*}[dict values $moves]] " "]
                 continue
             }
         }

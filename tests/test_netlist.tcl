@@ -84,6 +84,16 @@ harness::case "gates move off the summing nets and nothing else does" {
     if {![regexp -line {^C0 SUMP OUTP 2.1f$} $text]} { error "the capacitor moved" }
 }
 
+harness::case "inner nets that lose their gates become ports" {
+    lassign [netlist::move_gates [slurp opened.sp] amp opened {CMFB cmg tail gtail}] text moved
+    if {![regexp -line {^\.subckt opened INP INN OUT CMFB VDDA VSSA tail cmg gtail$} $text]} { error "ports: [lindex [split $text \n] 1]" }
+    lassign [dict get $moved CMFB] count width
+    harness::near $count 2 0
+    harness::near $width 211.2e-6 1e-12
+    lassign [dict get $moved tail] count
+    harness::near $count 0 0
+}
+
 harness::case "a missing subcircuit fails" {
     harness::fails { netlist::move_gates [slurp fingers.sp] absent opened {SUMP gp} } "*found 0 times*"
 }

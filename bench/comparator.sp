@@ -13,27 +13,37 @@ rclk clksrc CLK 50
 xclock VDDA VSSA VDDD CLK PH1 PH1B PH1E PH2 PH2B PH2E STROBE clockgen
 
 * inputs as OTA2 drives them, changed in mid PH2 before each decision
-* A first strobe at -1 mV sets Y low. Decisions 1 to 4 then sit at 1.2 V common
-* mode and 5 to 8 at 2.1 V, with +1, -1, +0.5 and -0.5 mV in each group, so
-* every 1 mV decision flips Y.
-vinp psrc 0 pwl(0 1.1995
-+ 392.6n 1.1995 393.6n 1.2005
-+ 783.2n 1.2005 784.2n 1.1995
-+ 1173.8n 1.1995 1174.8n 1.20025
-+ 1564.5n 1.20025 1565.5n 1.19975
-+ 1955.1n 1.19975 1956.1n 2.1005
-+ 2345.7n 2.1005 2346.7n 2.0995
-+ 2736.3n 2.0995 2737.3n 2.10025
-+ 3127.0n 2.10025 3128.0n 2.09975)
-vinn nsrc 0 pwl(0 1.2005
-+ 392.6n 1.2005 393.6n 1.1995
-+ 783.2n 1.1995 784.2n 1.2005
-+ 1173.8n 1.2005 1174.8n 1.19975
-+ 1564.5n 1.19975 1565.5n 1.20025
-+ 1955.1n 1.20025 1956.1n 2.0995
-+ 2345.7n 2.0995 2346.7n 2.1005
-+ 2736.3n 2.1005 2737.3n 2.09975
-+ 3127.0n 2.09975 3128.0n 2.10025)
+* A first strobe at -1 mV sets Y low. Decisions 1 to 4 then sit at the VCMO
+* level (0.485 VDDA), 5 to 8 at 0.45 V below it and 9 to 12 at 0.45 V above
+* it, with +1, -1, +0.5 and -0.5 mV in each group, so every 1 mV decision
+* flips Y.
+.param cmo={0.485*vdd}
+vinp psrc 0 pwl(0 {cmo-0.5m}
++ 392.6n {cmo-0.5m} 393.6n {cmo+0.5m}
++ 783.2n {cmo+0.5m} 784.2n {cmo-0.5m}
++ 1173.8n {cmo-0.5m} 1174.8n {cmo+0.25m}
++ 1564.5n {cmo+0.25m} 1565.5n {cmo-0.25m}
++ 1955.1n {cmo-0.25m} 1956.1n {cmo-0.45+0.5m}
++ 2345.7n {cmo-0.45+0.5m} 2346.7n {cmo-0.45-0.5m}
++ 2736.3n {cmo-0.45-0.5m} 2737.3n {cmo-0.45+0.25m}
++ 3127.0n {cmo-0.45+0.25m} 3128.0n {cmo-0.45-0.25m}
++ 3517.6n {cmo-0.45-0.25m} 3518.6n {cmo+0.45+0.5m}
++ 3908.2n {cmo+0.45+0.5m} 3909.2n {cmo+0.45-0.5m}
++ 4298.9n {cmo+0.45-0.5m} 4299.9n {cmo+0.45+0.25m}
++ 4689.5n {cmo+0.45+0.25m} 4690.5n {cmo+0.45-0.25m})
+vinn nsrc 0 pwl(0 {cmo+0.5m}
++ 392.6n {cmo+0.5m} 393.6n {cmo-0.5m}
++ 783.2n {cmo-0.5m} 784.2n {cmo+0.5m}
++ 1173.8n {cmo+0.5m} 1174.8n {cmo-0.25m}
++ 1564.5n {cmo-0.25m} 1565.5n {cmo+0.25m}
++ 1955.1n {cmo+0.25m} 1956.1n {cmo-0.45-0.5m}
++ 2345.7n {cmo-0.45-0.5m} 2346.7n {cmo-0.45+0.5m}
++ 2736.3n {cmo-0.45+0.5m} 2737.3n {cmo-0.45-0.25m}
++ 3127.0n {cmo-0.45-0.25m} 3128.0n {cmo-0.45+0.25m}
++ 3517.6n {cmo-0.45+0.25m} 3518.6n {cmo+0.45-0.5m}
++ 3908.2n {cmo+0.45-0.5m} 3909.2n {cmo+0.45+0.5m}
++ 4298.9n {cmo+0.45+0.5m} 4299.9n {cmo+0.45-0.25m}
++ 4689.5n {cmo+0.45-0.25m} 4690.5n {cmo+0.45+0.25m})
 rinp psrc INP 5k
 rinn nsrc INN 5k
 cinp INP VSSA 0.5p
@@ -51,28 +61,21 @@ cbs BS VSSA 20f
 
 .control
 save STROBE Y YB VDDA
-tran 1n 3400n
+tran 1n 4950n
 let level = v(VDDA)[0] / 2
 let high = 0.9 * v(VDDA)[0]
 let low = 0.1 * v(VDDA)[0]
 let period = 390.625e-9
 
-* expected Y for decisions 1 to 8
-let expect = vector(8)
-let expect[0] = 1
-let expect[1] = 0
-let expect[2] = 1
-let expect[3] = 0
-let expect[4] = 1
-let expect[5] = 0
-let expect[6] = 1
-let expect[7] = 0
+* expected Y for decisions 1 to 12, alternating from high
+let expect = vector(12)
+let expect = 1 - (expect - 2 * floor(expect / 2))
 
 let errors = 0
 let slowest = 0
 let index = 0
 let bad = 0
-while index < 8
+while index < 12
   * strobe edge of this decision
   let window = 100e-9 + (index + 1) * period - 20e-9
   let ts = 1e99
@@ -99,7 +102,8 @@ while index < 8
   end
 
   * resolve time of the 1 mV decisions
-  if index = 0 or index = 1 or index = 4 or index = 5
+  let within = index - 4 * floor(index / 4)
+  if within < 2
     let ty = 1e99
     if expect[index] = 1
       meas tran ty when v(Y)=high rise=1 td=ts
@@ -120,7 +124,7 @@ end
 if bad = 0
   let resolve_ns = 1e9 * slowest
   let decision_errors = errors
-  echo "progress: 8 decisions, slowest 1 mV decision $&resolve_ns ns"
+  echo "progress: 12 decisions, slowest 1 mV decision $&resolve_ns ns"
   echo "resolve_ns = $&resolve_ns"
   echo "decision_errors = $&decision_errors"
 else

@@ -15,10 +15,10 @@ ccmi VCMI VSSA 4p
 
 * bias block, IB1 into the integrator 1 input diode
 xbias VDDA VSSA IB1 IB2 VCMO bias
-xib1 IB1 IB1 VDDA VDDA sg13_hv_pmos w=6u l=1u m=4
+xib1 IB1 IB1 VDDA VDDA sg13_hv_pmos w=16u l=2u m=4
 
-* integrator 1 outputs, held at mid-supply
-vin insrc 0 {vdd/2}
+* integrator 1 outputs, held at the VCMO divider's level
+vin insrc 0 {0.485*vdd}
 rinp insrc INP 1k
 rinn insrc INN 1k
 
@@ -69,12 +69,18 @@ icm 0 cmg dc 0 ac 0
 * DC paths for the capacitor-only nodes
 * Each tie runs from the OTA output through a source, so the operating point
 * keeps DC feedback. A tie to a fixed source would leave the OTA open at DC and
-* rail its outputs. The ties are 1 Gohm for the switching transient, so that its
-* first operating point converges, and 1 Tohm for every AC operating point.
+* rail its outputs. The ties are 1 Gohm, as in the ota1 bench, and not the
+* 1 Tohm of the design review, because at 105 C the off-switch leakage (tens
+* of femtoamperes) moves a 1 Tohm tie by about 20 mV but a 1 Gohm tie by
+* microvolts. The margins are read above 1 MHz, and with 10 Gohm ties at tt
+* they agree to 0.01 degree and the gain to 0.1 dB. swing moves both
+* summing-node ties in opposite directions and so sweeps the differential
+* output for the gain curve.
 .param tie_sp=1.15 tie_sn=1.15 tie_cp=0.85 tie_cn=0.85 tie_ohm=1e9
-vtsp OUTP tsp dc {tie_sp}
+vswing swing 0 dc 0
+btsp OUTP tsp v={tie_sp} + {tie_test} + v(swing)
 rtsp tsp SUMP {tie_ohm}
-vtsn OUTN tsn dc {tie_sn}
+btsn OUTN tsn v={tie_sn} - v(swing)
 rtsn tsn SUMN {tie_ohm}
 vtcp OUTP tcp dc {tie_cp}
 rtcp tcp cmn {2*tie_ohm}
@@ -88,9 +94,12 @@ rtcn tcn cmn {2*tie_ohm}
 vttl ttl 0 dc {tie_tail}
 rttl ttl xcomp.tail {tie_ohm}
 
+* 50 mV offset on one tie, for the test of the tie check
+.param tie_test=0
+
 * starting guesses, in the order of the node list in .control
-* The operating point with 1 Tohm ties converges only when every inner node
-* starts where an operating point with weaker ties put it.
+* The held operating point converges only when every inner node starts at
+* its transient value.
 .param guess1={vdd/2} guess2={vdd/2} guess3=0.5 guess4=0.5 guess5=0.5 guess6=0.5 guess7=0.8 guess8=0.8 guess9={vdd/2} guess10={vdd/2}
 + guess11={vdd/2} guess12={vdd/2} guess13={vdd/2} guess14={vdd/2} guess15={vdd/2} guess16={vdd/2} guess17={vdd/2} guess18={vdd/2} guess19={vdd/2}
 + guess20={vdd/2} guess21={vdd/2} guess22={vdd/2} guess23={vdd/2} guess24={vdd/2} guess25={vdd/2} guess26={vdd/2} guess27={vdd/2} guess28={vdd/2}
@@ -108,20 +117,50 @@ rttl ttl xcomp.tail {tie_ohm}
 .control
 save OUTP OUTN SUMP SUMN gp gn cmn cmg cy cyb xota.foldp xota.foldn xota.loadp xota.loadn xota.nbc xota.pbc xota.tail xcmfb.rbp xcmfb.rbn xcmfb.rtp xcmfb.rtn xnet.rsp xnet.rsn xnet.lsp xnet.lsn xnet.ldp xnet.ldn xnet.gy xnet.gyb xcomp.dp xcomp.dn xcomp.latp xcomp.latn xcomp.tail i(vdp) i(vdn) i(vcm)
 
-* switching transient, 8 clocks
-echo "progress: switching transient"
-tran 0.5n 3114n
+* switching transient, 48 clocks
+echo "progress: switching transient, 48 clocks"
+tran 0.5n 18740n
 set tranplot = "$curplot"
 let period = 390.625e-9
 
+* check that the transient has settled
+* Every tied node and the output common mode is compared with its value one
+* DAC period (two clocks) earlier, late in both phases of the last clock. The
+* run fails if any of them moved by more than 1 mV. The differential output is
+* an integrator state that a small offset ramps, so it is left out.
+let ocm = (v(OUTP) + v(OUTN)) / 2
+let moved_max = 0
+foreach late 180e-9 378e-9
+  let tlast = 47 * period + $late
+  let tearlier = 45 * period + $late
+  foreach quantity v(SUMP) v(SUMN) v(cmn) ocm
+    let now = 1e99
+    let before = -1e99
+    meas tran now find $quantity at=tlast
+    meas tran before find $quantity at=tearlier
+    let moved = abs(now - before)
+    if moved > moved_max
+      let moved_max = moved
+    end
+  end
+end
+echo "progress: tied nodes and the output common mode moved at most $&moved_max V over the last DAC period"
+if moved_max > 1e-3
+  echo "error: the switching transient has not settled"
+  set failed
+end
+
 foreach phase 1 2
+  if $?failed
+    break
+  end
 
   * sample the tied nodes late in the phase
   setplot $tranplot
   if $phase = 1
-    let tsample = 7 * period + 180e-9
+    let tsample = 47 * period + 180e-9
   else
-    let tsample = 7 * period + 378e-9
+    let tsample = 47 * period + 378e-9
   end
   let sp = 1e99
   let sn = 1e99
@@ -140,6 +179,7 @@ foreach phase 1 2
     set failed
     break
   end
+  echo "progress: phase $phase summing nodes $&sp $&sn V, control $&cm V, outputs $&op_ $&on_ V"
   let tsp_value = op_ - sp
   let tsn_value = on_ - sn
   let tcp_value = op_ - cm
@@ -177,20 +217,6 @@ foreach phase 1 2
     echo "error: transient sample failed"
     break
   end
-
-  * then walk the ties up to 1 Tohm, each step starting where the last ended
-  foreach ohms 1e9 1e10 1e11
-    alterparam tie_ohm = $ohms
-    reset
-    op
-    let index = 0
-    foreach node OUTP OUTN SUMP SUMN gp gn cmn cmg cy cyb xota.foldp xota.foldn xota.loadp xota.loadn xota.nbc xota.pbc xota.tail xcmfb.rbp xcmfb.rbn xcmfb.rtp xcmfb.rtn xnet.rsp xnet.rsn xnet.lsp xnet.lsn xnet.ldp xnet.ldn xnet.gy xnet.gyb xcomp.dp xcomp.dn xcomp.latp xcomp.latn xcomp.tail
-      let index = index + 1
-      let value = v($node)
-      alterparam guess$&index = $&value
-    end
-  end
-  alterparam tie_ohm = 1e12
   reset
 
   * operating point must land on the transient values
@@ -278,15 +304,74 @@ foreach phase 1 2
   echo "progress: phase $phase common-mode crossover $&fu Hz"
 end
 
+* gain against output swing, switches held in PH2
+* The gain is the slope of the output over the summing-node difference.
+* Each sweep starts from the held operating point and walks outwards in
+* steps of 0.1 V differential. It reaches 2.4 V differential, so that 1.6 V
+* is inside it whatever the integrator state at the start.
+if $?failed = 0
+  echo "progress: gain sweeps over the output swing"
+  dc vswing 0 1.2 0.05
+  set upplot = "$curplot"
+  dc vswing 0 -1.2 -0.05
+  set downplot = "$curplot"
+  foreach sweep $upplot $downplot
+    setplot $sweep
+    let vod = v(OUTP) - v(OUTN)
+    let vid = v(gp) - v(gn)
+    let slope = deriv(vod) / deriv(vid)
+    let gsw_db = db(abs(slope))
+    let inside = abs(vod) le 1.6
+    let gsw_in = gsw_db * inside + 1e3 * (1 - inside)
+    let glow = vecmin(gsw_in)
+    let span = vecmax(abs(vod))
+    if span < 1.6
+      echo "error: a gain sweep stops short of 0.8 V a side"
+      set failed
+    end
+  end
+  setplot $upplot
+  let g0 = 1e99
+  let g04p = 1e99
+  let g08p = 1e99
+  meas dc g0 find gsw_db at=0
+  meas dc g04p find gsw_db when vod=0.8
+  meas dc g08p find gsw_db when vod=1.6
+  if g0 > 1e90 or g04p > 1e90 or g08p > 1e90
+    echo "error: gain sweep points not found"
+    set failed
+  end
+  setplot $downplot
+  let g04n = 1e99
+  let g08n = 1e99
+  meas dc g04n find gsw_db when vod=-0.8
+  meas dc g08n find gsw_db when vod=-1.6
+  let gmin = min({$upplot}.glow, {$downplot}.glow)
+  if g04n > 1e90 or g08n > 1e90 or gmin > 500
+    echo "error: gain sweep points not found"
+    set failed
+  end
+end
+
 * lower of the two phases
 if $?failed = 0
   echo "progress: phase margins $pm_dm_1 $pm_dm_2, common mode $pm_cm_1 $pm_cm_2, gain $gain_1 $gain_2 dB"
   let pm_deg = min($pm_dm_1, $pm_dm_2)
   let cm_pm_deg = min($pm_cm_1, $pm_cm_2)
   let gain_db = min($gain_1, $gain_2)
+  let gain_swing_db = min(gmin, min({$upplot}.g08p, {$downplot}.g08n))
+  let gain_0_db = {$upplot}.g0
+  let gain_04_db = min({$upplot}.g04p, {$downplot}.g04n)
+  let gain_08_db = min({$upplot}.g08p, {$downplot}.g08n)
   echo "pm_deg = $&pm_deg"
   echo "cm_pm_deg = $&cm_pm_deg"
   echo "gain_db = $&gain_db"
+  echo "gain_swing_db = $&gain_swing_db"
+  echo "gain_0_db = $&gain_0_db"
+  echo "gain_04_db = $&gain_04_db"
+  echo "gain_08_db = $&gain_08_db"
+else
+  quit 1
 end
 .endc
 

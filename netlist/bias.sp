@@ -18,9 +18,11 @@ xms1 kick VCMO VDDA VDDA sg13_hv_pmos w=0.3u l=100u       ; weak pull-up from VD
 xms2 kick vn VSSA VSSA sg13_hv_nmos w=1u l=2u             ; sense, pulls kick low once the core conducts
 xms3 vp kick VSSA VSSA sg13_hv_nmos w=1u l=1u             ; kick, pulls the mirror gate low while kick is high
 
-* output common mode VDDA/2
-xrc1 VDDA VCMO VSSA rhigh w=0.5u l=184u                   ; 500 kohm, 3.3 uA through the divider
-xrc2 VCMO VSSA VSSA rhigh w=0.5u l=184u                   ; 500 kohm
-xcc1 VCMO VDDA cap_cmim w=40u l=40u                       ; 2.4 pF to each rail, so VCMO tracks VDDA/2 on a step
+* output common mode 0.485 VDDA
+* VCMO sits below VDDA/2 because the PMOS loads and cascodes need more room
+* than the NMOS side at ff_hot and 3.0 V, where the outputs swing 0.8 V a side.
+xrc1 VDDA VCMO VSSA rhigh w=0.5u l=189.5u                 ; 515 kohm, 3.3 uA through the divider
+xrc2 VCMO VSSA VSSA rhigh w=0.5u l=178.5u                 ; 485 kohm
+xcc1 VCMO VDDA cap_cmim w=40u l=40u                       ; 2.4 pF to each rail, so VCMO follows a VDDA step
 xcc2 VCMO VSSA cap_cmim w=40u l=40u                       ; 2.4 pF
 .ends bias

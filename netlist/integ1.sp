@@ -12,32 +12,32 @@ xnet VDDA VSSA INP INN VREF VREFT VCMI PH1 PH1B PH1E PH2 PH2B PH2E Y YB TEST STA
 .subckt integ1_ota VDDA VSSA IB INP INN OUTP OUTN CMFB VBN
 
 * bias from IB1
-xmpd IB IB VDDA VDDA sg13_hv_pmos w=6u l=1u m=4               ; receives 20 uA, 5 uA a unit
-xmpn VBN IB VDDA VDDA sg13_hv_pmos w=6u l=1u                   ; one unit into the sink replica
-xmnd VBN VBN VSSA VSSA sg13_hv_nmos w=4.8u l=2u                ; sink replica, 5 uA, density of xmsp
-xmpc nbc IB VDDA VDDA sg13_hv_pmos w=6u l=1u                   ; one unit into the nmos cascode bias
-xmnct nbc nbc nbs VSSA sg13_hv_nmos w=2.5u l=1u                ; cascode replica, density of xmcp
-xmncb nbs nbc VSSA VSSA sg13_hv_nmos w=0.5u l=1.7u             ; triode, holds the sinks 0.35 V above VSSA
-xmnp pbc VBN VSSA VSSA sg13_hv_nmos w=4.8u l=2u                ; one unit out of the pmos cascode bias
-xmpct pbc pbc pbs VDDA sg13_hv_pmos w=2.2u l=0.5u              ; cascode replica, density of xmlcp
-xmpcb pbs pbc VDDA VDDA sg13_hv_pmos w=1u l=1.1u               ; triode, holds the loads 0.35 V below VDDA
+xmpd IB IB VDDA VDDA sg13_hv_pmos w=16u l=2u m=4              ; receives 20 uA, 5 uA a unit
+xmpn VBN IB VDDA VDDA sg13_hv_pmos w=16u l=2u                  ; one unit into the sink replica
+xmnd VBN VBN VSSA VSSA sg13_hv_nmos w=9.6u l=4u                ; sink replica, one unit of xmsp
+xmpc nbc IB VDDA VDDA sg13_hv_pmos w=16u l=2u                  ; one unit into the nmos cascode bias
+xmnct nbc nbc nbs VSSA sg13_hv_nmos w=5u l=1u                  ; cascode replica, density of xmcp
+xmncb nbs nbc VSSA VSSA sg13_hv_nmos w=1.5u l=3u               ; triode, sinks 0.05 to 0.1 V past saturation from ss_cold to ff_hot
+xmnp pbc VBN VSSA VSSA sg13_hv_nmos w=9.6u l=4u                ; one unit out of the pmos cascode bias
+xmpct pbc pbc pbs VDDA sg13_hv_pmos w=4.4u l=0.5u              ; cascode replica, density of xmlcp
+xmpcb pbs pbc VDDA VDDA sg13_hv_pmos w=1.5u l=1.1u             ; triode, loads 0.07 to 0.12 V past saturation
 
 * input pair
-xmt tail IB VDDA VDDA sg13_hv_pmos w=6u l=1u m=22              ; tail 110 uA, slew at ss_cold
-xmip foldn INP tail VDDA sg13_hv_pmos w=64u l=1u ng=8          ; gm 250 uS at 31 uA, flicker area
-xmin foldp INN tail VDDA sg13_hv_pmos w=64u l=1u ng=8          ; matched to xmip
+xmt tail IB VDDA VDDA sg13_hv_pmos w=16u l=2u m=22             ; tail 110 uA, slew at ss_cold
+xmip foldn INP tail VDDA sg13_hv_pmos w=128u l=1u ng=16        ; flicker area, about a quarter of the in-band noise
+xmin foldp INN tail VDDA sg13_hv_pmos w=128u l=1u ng=16        ; matched to xmip
 
 * folding sinks, gate on the common-mode control
-xmsp foldp CMFB VSSA VSSA sg13_hv_nmos w=4.8u l=2u m=22        ; 110 uA, long for output resistance
-xmsn foldn CMFB VSSA VSSA sg13_hv_nmos w=4.8u l=2u m=22        ; matched to xmsp
+xmsp foldp CMFB VSSA VSSA sg13_hv_nmos w=9.6u l=4u m=22        ; 110 uA, long against flicker
+xmsn foldn CMFB VSSA VSSA sg13_hv_nmos w=9.6u l=4u m=22        ; matched to xmsp
 
 * output branches
-xmcp OUTP nbc foldp VSSA sg13_hv_nmos w=27u l=1u ng=2          ; 55 uA at 0.2 V overdrive
-xmcn OUTN nbc foldn VSSA sg13_hv_nmos w=27u l=1u ng=2          ; matched to xmcp
-xmlcp OUTP pbc loadp VDDA sg13_hv_pmos w=24u l=0.5u ng=2       ; 55 uA, short for the upper swing
-xmlcn OUTN pbc loadn VDDA sg13_hv_pmos w=24u l=0.5u ng=2       ; matched to xmlcp
-xmlp loadp IB VDDA VDDA sg13_hv_pmos w=6u l=1u m=11            ; 55 uA, half the tail for equal slew
-xmln loadn IB VDDA VDDA sg13_hv_pmos w=6u l=1u m=11            ; matched to xmlp
+xmcp OUTP nbc foldp VSSA sg13_hv_nmos w=54u l=1u ng=4          ; 55 uA, wide for the lower swing at ff_hot
+xmcn OUTN nbc foldn VSSA sg13_hv_nmos w=54u l=1u ng=4          ; matched to xmcp
+xmlcp OUTP pbc loadp VDDA sg13_hv_pmos w=48u l=0.5u ng=4       ; 55 uA, short and wide for the upper swing
+xmlcn OUTN pbc loadn VDDA sg13_hv_pmos w=48u l=0.5u ng=4       ; matched to xmlcp
+xmlp loadp IB VDDA VDDA sg13_hv_pmos w=16u l=2u m=11           ; 55 uA, half the tail for equal slew, 2 um against flicker
+xmln loadn IB VDDA VDDA sg13_hv_pmos w=16u l=2u m=11           ; matched to xmlp
 .ends integ1_ota
 
 * switched-capacitor common-mode feedback

@@ -43,12 +43,12 @@ xmln loadn IB VDDA VDDA sg13_hv_pmos w=3u l=1u m=4              ; matched to xml
 .subckt integ2_cmfb VDDA VSSA OUTP OUTN VCMO VBN CMFB PH1 PH1B PH2 PH2B
 
 * sense
-xcsp OUTP CMFB cap_cmim w=5.77u l=5.77u                         ; 50 fF, a tenth of Ci2, bottom plate on the control node
-xcsn OUTN CMFB cap_cmim w=5.77u l=5.77u                         ; 50 fF
+xcsp CMFB OUTP cap_cmim w=5.77u l=5.77u                         ; 50 fF, a tenth of Ci2, top plate on the control node
+xcsn CMFB OUTN cap_cmim w=5.77u l=5.77u                         ; 50 fF
 
 * refresh to VCMO and VBN in PH2
-xcrp rtp rbp cap_cmim w=5.77u l=5.77u                           ; 50 fF, halves the error each clock
-xcrn rtn rbn cap_cmim w=5.77u l=5.77u                           ; 50 fF
+xcrp rbp rtp cap_cmim w=5.77u l=5.77u                           ; 50 fF, halves the error each clock
+xcrn rbn rtn cap_cmim w=5.77u l=5.77u                           ; 50 fF
 xrtp rtp VCMO PH2 PH2B VDDA VSSA integ2_tgate
 xrtn rtn VCMO PH2 PH2B VDDA VSSA integ2_tgate
 xrbp rbp PH2 VBN VSSA sg13_hv_nmos w=0.6u l=0.45u               ; VBN near 0.8 V
@@ -70,11 +70,11 @@ xgy PH2B YB gy VDDA VSSA integ2_nor2
 xgyb PH2B Y gyb VDDA VSSA integ2_nor2
 
 * P side
-* Cs2 and Cd2 face the OTA with their bottom plates. A top plate's series
-* resistance on the summing node leaves the 1 Tohm ties of the AC bench
-* too ill-conditioned for an operating point in PH2.
-xcsp lsp rsp cap_cmim w=12.91u l=12.91u                         ; Cs2 0.25 pF
-xcdp ldp rsp cap_cmim w=12.91u l=12.91u                         ; Cd2 0.25 pF
+* Cs2 and Cd2 have their top plates on the OTA side, so that the bottom
+* plate's parasitic to the substrate loads the driven plates and not the
+* summing node.
+xcsp rsp lsp cap_cmim w=12.91u l=12.91u                         ; Cs2 0.25 pF
+xcdp rsp ldp cap_cmim w=12.91u l=12.91u                         ; Cd2 0.25 pF
 xtip lsp INP PH1 PH1B VDDA VSSA integ2_tgate
 xtcp lsp VCMO PH2 PH2B VDDA VSSA integ2_tgate
 xmdcp ldp PH1 VCMI VSSA sg13_hv_nmos w=1u l=0.45u               ; Cd2 rests at VCMI
@@ -85,8 +85,8 @@ xmrsp rsp PH2E SUMP VSSA sg13_hv_nmos w=2u l=0.45u              ; right plates t
 xcip SUMP OUTP cap_cmim w=18.26u l=18.26u                       ; Ci2 0.5 pF, top plate on the summing node
 
 * N side
-xcsn lsn rsn cap_cmim w=12.91u l=12.91u                         ; Cs2 0.25 pF
-xcdn ldn rsn cap_cmim w=12.91u l=12.91u                         ; Cd2 0.25 pF
+xcsn rsn lsn cap_cmim w=12.91u l=12.91u                         ; Cs2 0.25 pF
+xcdn rsn ldn cap_cmim w=12.91u l=12.91u                         ; Cd2 0.25 pF
 xtin lsn INN PH1 PH1B VDDA VSSA integ2_tgate
 xtcn lsn VCMO PH2 PH2B VDDA VSSA integ2_tgate
 xmdcn ldn PH1 VCMI VSSA sg13_hv_nmos w=1u l=0.45u               ; Cd2 rests at VCMI

@@ -4,6 +4,9 @@ SHELL := /bin/bash
 TCLSH ?= tclsh
 CORNER ?= tt
 TEMP ?=
+# TEMP is the simulation temperature here, but iverilog and Python take TEMP
+# from the environment as their scratch folder, so it is kept out of it.
+unexport TEMP
 VIN ?= 0.05
 PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -20,11 +23,11 @@ CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.tom
 SIGNOFF_JOBS ?= $(shell echo $$(( 4 * $$(nproc) )))
 CORNER_NAME := $(or $(filter $(CORNER),tt ss_cold ff_hot),$(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot))
 
-.PHONY: all build wired sim test unit signoff pending dtest trim layout model clean
+.PHONY: all build wired sim plotter test unit signoff pending dtest trim layout model clean
 
 all: build
 
-build: wired build/kit/sg13g2_buf_2.sp build/stimgen.vvp
+build: wired build/kit/sg13g2_buf_2.sp build/stimgen.vvp build/layout/integ1.gds
 
 wired: $(WIRED)
 
@@ -46,18 +49,36 @@ build/stimgen.vvp: rtl/stimgen.sv
 	iverilog -g2012 -o $@ $<
 
 # Whole modulator at one corner
-sim: build
+
+# The plot is drawn whatever signoff's verdict, and make then returns it.
+sim: build plotter
 	@test -n "$(CORNER_NAME)" || { echo "make sim: CORNER must be tt, ss, ff, ss_cold or ff_hot"; exit 2; }
-	signoff sim signoff/kowsig.toml modulator --corner $(CORNER_NAME) --at vin=$(VIN) $(if $(TEMP),--at temp=$(TEMP))
-	$(TCLSH) scripts/plot_sim.tcl build/signoff/kowsig.sim.modulator build/sim/modulator.png
+	@case "$(TEMP)" in ""|-[0-9]*|[0-9]*) ;; *) echo "make sim: TEMP must be a temperature in C, not $(TEMP)"; exit 2;; esac
+	$(TCLSH) scripts/sim.tcl build/signoff/kowsig.sim.modulator build/sim/modulator.png \
+	  signoff sim signoff/kowsig.toml modulator --corner $(CORNER_NAME) --at vin=$(VIN) $(if $(TEMP),--at temp=$(TEMP))
+
+# Install gnuplot when it is missing, because a fresh machine has none
+plotter:
+	@command -v gnuplot >/dev/null || { \
+	  echo "make: installing gnuplot-nox for the plot of make sim"; \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox >/dev/null; }
 
 unit:
 	$(TCLSH) tests/run.tcl
 
+# Every configuration runs at once, each into its own log, which is printed
+# as soon as its run ends.
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config -j $(SIGNOFF_JOBS) || status=1; \
+	@mkdir -p build/logs; declare -A names; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config started, log in build/logs/$$name.log"; \
+	  signoff run $$config -j $(SIGNOFF_JOBS) > build/logs/$$name.log 2>&1 & names[$$!]=$$name; \
+	done; \
+	status=0; for round in $(CONFIGS); do \
+	  wait -n -p done; code=$$?; name=$${names[$$done]}; \
+	  echo "== signoff run signoff/$$name.toml ended with exit code $$code"; cat build/logs/$$name.log; \
+	  [ $$code -eq 0 ] || status=1; \
 	done; exit $$status
 
 pending:
@@ -67,8 +88,21 @@ test: build unit
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-dtest trim layout model:
+dtest trim model:
 	@echo "make $@: not built yet; it is listed in signoff/pending"; exit 2
+
+# Integrator 1 drawn from the kit's PCells, with a picture of it
+layout: build/layout/integ1.gds
+
+build/layout/integ1.gds: layout/integ1.py
+	mkdir -p $(@D)
+	$(or $(PYTHON_EXE),python3) layout/integ1.py $@ doc/integ1_layout.png
+
+# Short block benches once at the crossings of the specification's ranges,
+# from a scratch configuration under build/crossings/ that CI never runs
+.PHONY: crossings
+crossings: wired
+	$(TCLSH) scripts/crossings.tcl
 
 clean:
 	rm -rf build

@@ -16,14 +16,17 @@ rinp insrc INP 500
 rinn insrc INN 500
 
 * clock phases and DAC bit through 50 ohm, the dc value holds the phase chosen by hold1
+* The clock starts inside PH1, so that the transient's first operating point
+* has the right plates on VCMI. With every switch open at time zero that
+* operating point fails to converge at tt.
 .param hold1=1
-vph1 ph1s 0 dc {vdd*hold1} pulse(0 {vdd} 4n 1n 1n 184n 390.625n)
-vph1b ph1bs 0 dc {vdd*(1-hold1)} pulse({vdd} 0 4n 1n 1n 184n 390.625n)
-vph1e ph1es 0 dc {vdd*hold1} pulse(0 {vdd} 4n 1n 1n 181n 390.625n)
+vph1 ph1s 0 dc {vdd*hold1} pulse({vdd} 0 189n 1n 1n 205.625n 390.625n)
+vph1b ph1bs 0 dc {vdd*(1-hold1)} pulse(0 {vdd} 189n 1n 1n 205.625n 390.625n)
+vph1e ph1es 0 dc {vdd*hold1} pulse({vdd} 0 186n 1n 1n 208.625n 390.625n)
 vph2 ph2s 0 dc {vdd*(1-hold1)} pulse(0 {vdd} 199.3125n 1n 1n 184n 390.625n)
 vph2b ph2bs 0 dc {vdd*hold1} pulse({vdd} 0 199.3125n 1n 1n 184n 390.625n)
 vph2e ph2es 0 dc {vdd*(1-hold1)} pulse(0 {vdd} 199.3125n 1n 1n 181n 390.625n)
-vstrobe strobes 0 dc {vdd*hold1} pulse(0 {vdd} 6n 1n 1n 180n 390.625n)
+vstrobe strobes 0 dc {vdd*hold1} pulse({vdd} 0 187n 1n 1n 207.625n 390.625n)
 vy ys 0 dc {vdd} pulse(0 {vdd} 99n 1n 1n 389.625n 781.25n)
 vyb ybs 0 dc 0 pulse({vdd} 0 99n 1n 1n 389.625n 781.25n)
 rph1 ph1s PH1 50
@@ -59,6 +62,9 @@ xnet VDDA VSSA INP INN VREF VREFT VCMI PH1 PH1B PH1E PH2 PH2B PH2E Y YB TEST STA
 + T0 T1 T2 T3 T4 T5 SUMP SUMN OUTP OUTN integ1_net
 
 * next stages
+* Integrator 2 takes the bench's alternating DAC bit, so it integrates the
+* mean of integrator 1's output and ends near a rail. That only sets the
+* load that OTA1 sees, which is the same in either state.
 xload VDDA VSSA OUTP OUTN VREF VCMI VCMO IB2 PH1 PH1B PH1E PH2 PH2B PH2E
 + Y YB OUT2P OUT2N integ2
 xcomp VDDA VSSA OUT2P OUT2N STROBE cy cyb comparator
@@ -83,27 +89,28 @@ icm 0 cmg dc 0 ac 0
 * operating point needs. The ties do not enter the gain figure, which is the
 * OTA's own output over input, nor the crossovers above 1 MHz. swing moves
 * both summing-node ties in opposite directions and so sweeps the
-* differential output for the gain curve.
+* differential output for the gain curve. The ties are noiseless, because a
+* 1 Gohm resistor on a summing node would dominate the in-band noise.
 .param rtie=100e6
 .param tie_sp={vdd/2-0.5} tie_sn={vdd/2-0.5} tie_cm={vdd/2-0.8}
 .param tie2_sp={vdd/2-0.5} tie2_sn={vdd/2-0.5} tie2_cm={vdd/2-0.8}
 vswing swing 0 dc 0
-btsp OUTP tsp v={tie_sp + tie_test} + v(swing)
-rtsp tsp SUMP {rtie}
+btsp OUTP tsp v={tie_sp} + {tie_test} + v(swing)
+rtsp tsp SUMP {rtie} noisy=0
 btsn OUTN tsn v={tie_sn} - v(swing)
-rtsn tsn SUMN {rtie}
+rtsn tsn SUMN {rtie} noisy=0
 vtcp OUTP tcp dc {tie_cm}
-rtcp tcp cmn {2*rtie}
+rtcp tcp cmn {2*rtie} noisy=0
 vtcn OUTN tcn dc {tie_cm}
-rtcn tcn cmn {2*rtie}
+rtcn tcn cmn {2*rtie} noisy=0
 vt2sp OUT2P t2sp dc {tie2_sp}
-rt2sp t2sp xload.sump {rtie}
+rt2sp t2sp xload.sump {rtie} noisy=0
 vt2sn OUT2N t2sn dc {tie2_sn}
-rt2sn t2sn xload.sumn {rtie}
+rt2sn t2sn xload.sumn {rtie} noisy=0
 vt2cp OUT2P t2cp dc {tie2_cm}
-rt2cp t2cp xload.cmfb {2*rtie}
+rt2cp t2cp xload.cmfb {2*rtie} noisy=0
 vt2cn OUT2N t2cn dc {tie2_cm}
-rt2cn t2cn xload.cmfb {2*rtie}
+rt2cn t2cn xload.cmfb {2*rtie} noisy=0
 
 
 * starting guesses for the operating point
@@ -111,9 +118,9 @@ rt2cn t2cn xload.cmfb {2*rtie}
 .nodeset v(OUTP)={guess_op} v(OUTN)={guess_on} v(SUMP)={guess_sp} v(SUMN)={guess_sn}
 + v(gp)={guess_sp} v(gn)={guess_sn} v(cmn)={guess_cm} v(cmg)={guess_cm}
 + v(OUT2P)={vdd/2} v(OUT2N)={vdd/2} v(xload.sump)=0.5 v(xload.sumn)=0.5 v(xload.cmfb)=0.8
-+ v(xbias.vn)=0.9 v(xbias.vp)={vdd-1} v(IB1)={vdd-0.87} v(VBN)=0.8
-+ v(xota.foldp)=0.31 v(xota.foldn)=0.31 v(xota.tail)={vdd-1.38} v(xota.loadp)={vdd-0.3}
-+ v(xota.loadn)={vdd-0.3} v(xota.nbc)=1.2 v(xota.pbc)={vdd-1.3}
++ v(xbias.vn)=0.9 v(xbias.vp)={vdd-1} v(IB1)={vdd-0.95} v(VBN)=0.8
++ v(xota.foldp)=0.28 v(xota.foldn)=0.28 v(xota.tail)={vdd-1.15} v(xota.loadp)={vdd-0.25}
++ v(xota.loadn)={vdd-0.25} v(xota.nbc)=1.1 v(xota.pbc)={vdd-1.2}
 + v(xcomp.latn)={vdd*(1-hold1*comp_y)} v(xcomp.latp)={vdd*(1-hold1*(1-comp_y))}
 + v(cy)={vdd*comp_y} v(cyb)={vdd*(1-comp_y)}
 
@@ -123,19 +130,68 @@ rt2cn t2cn xload.cmfb {2*rtie}
 .control
 save OUTP OUTN SUMP SUMN gp gn cmn cmg OUT2P OUT2N xload.sump xload.sumn xload.cmfb
 + i(vdp) i(vdn) i(vcm)
-* switching transient, eight clocks
-echo "progress: switching transient"
-tran 0.5n 3114n 0 2n
+
+* switching transient, 48 clocks
+* The output common mode and VCMO take about 20 clocks to settle from the
+* first operating point, so eight clocks left them 50 to 80 mV off.
+echo "progress: switching transient, 48 clocks"
+tran 0.5n 18740n 0 2n
 set tranplot = "$curplot"
+let period = 390.625e-9
+
+* check that the transient has settled
+* Every tied node and each output common mode is compared with its value one
+* DAC period (two clocks) earlier, late in both phases of the last clock. The
+* run fails if a node of integrator 1 moved by more than 1 mV, or a node of
+* the integrator 2 load by more than 5 mV. The load's DAC follows its own
+* decisions, which repeat with no fixed period, so its nodes wander by up to a
+* millivolt from clock to clock. The differential outputs are integrator
+* states that a small offset ramps, so they are left out.
+let ocm = (v(OUTP) + v(OUTN)) / 2
+let ocm2 = (v(OUT2P) + v(OUT2N)) / 2
+let moved_max = 0
+let moved_load_max = 0
+foreach late 180e-9 378e-9
+  let tlast = 47 * period + $late
+  let tearlier = 45 * period + $late
+  foreach quantity v(SUMP) v(SUMN) v(cmn) ocm
+    let now = 1e99
+    let before = -1e99
+    meas tran now find $quantity at=tlast
+    meas tran before find $quantity at=tearlier
+    let moved = abs(now - before)
+    if moved > moved_max
+      let moved_max = moved
+    end
+  end
+  foreach quantity v(xload.sump) v(xload.sumn) v(xload.cmfb) ocm2
+    let now = 1e99
+    let before = -1e99
+    meas tran now find $quantity at=tlast
+    meas tran before find $quantity at=tearlier
+    let moved = abs(now - before)
+    if moved > moved_load_max
+      let moved_load_max = moved
+    end
+  end
+end
+echo "progress: integrator 1 moved at most $&moved_max V and the load $&moved_load_max V over the last DAC period"
+if moved_max > 1e-3 or moved_load_max > 5e-3
+  echo "error: the switching transient has not settled"
+  set failed
+end
 
 foreach phase 1 2
+  if $?failed
+    break
+  end
 
   * sample every tied node late in the phase
   setplot $tranplot
   if $phase = 1
-    let tsample = 7 * 390.625e-9 + 180e-9
+    let tsample = 47 * period + 180e-9
   else
-    let tsample = 7 * 390.625e-9 + 378e-9
+    let tsample = 47 * period + 378e-9
   end
   let sp = 1e99
   let sn = 1e99
@@ -194,6 +250,7 @@ foreach phase 1 2
   alterparam tie2_sp = $&tsp2_value
   alterparam tie2_sn = $&tsn2_value
   alterparam tie2_cm = $&tcm2_value
+
   alterparam guess_op = $&op_
   alterparam guess_on = $&on_
   alterparam guess_sp = $&sp
@@ -287,17 +344,41 @@ foreach phase 1 2
   let pm_value = 180 + ph
   set pm_cm_$phase = "$&pm_value"
   echo "progress: phase $phase common-mode crossover $&fu Hz, margin $&pm_value deg"
+
+  * in-band input-referred noise, switches held in the integrating phase
+  * This is an estimate: ngspice has no periodic noise analysis, so the held
+  * phase stands in for the clocked circuit. KLU refuses .noise, so the sparse
+  * solver is chosen here whatever the configuration sets.
+  if $phase = 2
+    echo "progress: noise from 100 Hz to 10 kHz"
+    option sparse
+    noise v(OUTP,OUTN) vdp dec 20 100 10k
+    set noiseplot = "$curplot"
+    setplot previous
+    let psd_min = vecmin(inoise_spectrum)
+    set psd_min = "$&psd_min"
+    setplot $noiseplot
+    let noise_value = inoise_total * 1e6
+    if $psd_min > 0 and noise_value > 0 and noise_value < 1e3
+      set noise_uv = "$&noise_value"
+    else
+      echo "error: the noise analysis gave no sane figure"
+      set failed
+      break
+    end
+  end
 end
 
 * gain against output swing, switches held in PH2
 * The gain is the slope of the output over the summing-node difference.
-* Each sweep starts from the balanced operating point and walks outwards in
-* steps of 0.1 V differential.
+* Each sweep starts from the held operating point and walks outwards in
+* steps of 0.1 V differential. It reaches 2.4 V differential, so that 1.6 V
+* is inside it whatever the integrator state at the start.
 if $?failed = 0
   echo "progress: gain sweeps over the output swing"
-  dc vswing 0 0.9 0.05
+  dc vswing 0 1.2 0.05
   set upplot = "$curplot"
-  dc vswing 0 -0.9 -0.05
+  dc vswing 0 -1.2 -0.05
   set downplot = "$curplot"
   foreach sweep $upplot $downplot
     setplot $sweep
@@ -354,6 +435,7 @@ if $?failed = 0
   echo "gain_0_db = $&gain_0_db"
   echo "gain_04_db = $&gain_04_db"
   echo "gain_08_db = $&gain_08_db"
+  echo "noise_uv = $noise_uv"
 else
   quit 1
 end

@@ -4,6 +4,7 @@
 set root [pwd]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts deck.tcl]
+source [file join $root scripts netlist.tcl]
 
 set warmup 16
 set record 256
@@ -19,11 +20,21 @@ if {[catch {
     set top [file join $root build wired kowsig.sp]
     if {![file readable $top]} { error "no $top: run make wired" }
 
+    # merge the extracted fingers, since this record draws no mismatch
+    set merged [file join $folder cells_merged.sp]
+    lassign [netlist::merged_copy $header $netlist $merged] before after
+    puts "modulator: $before MOS instances merged into $after"
+
     # write the deck
     puts "modulator: vin = $vin V, $clocks clocks at $env(SIGNOFF_CORNER)"
     set stop [deck::stop_time $clocks]
     set data [file join $folder modulator.dat]
-    set text "* modulator at vin = $vin V\n.include \"$header\"\n.include \"$netlist\"\n.include \"$top\"\n"
+
+    # Integrator 2 and the held bit are kept beside integrator 1, because the
+    # model comparison starts its integrators from this record's state.
+    set probes "v(bs) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xdut.y) v(xdut.yb)"
+    append probes " v(xdut.xcompare.latp) v(xdut.xcompare.latn) i(vsupply) i(vreference)"
+    set text "* modulator at vin = $vin V\n.include \"$header\"\n.include \"$merged\"\n.include \"$top\"\n"
     append text [deck::sources]
     append text "
 * input through 500 ohm a side, common mode 0.5 V
@@ -47,19 +58,20 @@ rtrim5 low trim5 50
 xdut vdda 0 vddd inp inn vref vreft clk test_en stim_a stim_b trim0 trim1 trim2 trim3 trim4 trim5 bs kowsig
 cbs bs 0 10f
 
-.save v(bs) v(xdut.out1p) v(xdut.out1n) i(vsupply) i(vreference)
+.save $probes
 .tran 10n $stop uic
 .control
 * power up at a tight tolerance, then relax it for the record
 option reltol=1e-4
+option klu
 stop when time = 2u
 run
 option reltol=@RELTOL@
-resume
+[deck::progress_stops $clocks 16]
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata $data v(bs) v(xdut.out1p) v(xdut.out1n) i(vsupply) i(vreference)
+wrdata $data $probes
 .endc
 .end
 "
@@ -68,13 +80,13 @@ wrdata $data v(bs) v(xdut.out1p) v(xdut.out1n) i(vsupply) i(vreference)
     set deck [file join $folder modulator.sp]
     set log [file join $folder modulator.log]
     deck::write $deck [string map {@RELTOL@ 5e-4} $text]
-    if {[catch {deck::run_batch $deck $log} failure]} {
+    if {[catch {deck::run_batch $deck $log modulator} failure]} {
         if {![string match "*imestep too small*" $failure]} { error $failure }
         puts "modulator: the transient stalled (time step too small) at reltol 5e-4, see modulator_first.log"
         puts "modulator: running again with reltol 2e-4"
         file rename -force $log [file join $folder modulator_first.log]
         deck::write $deck [string map {@RELTOL@ 2e-4} $text]
-        deck::run_batch $deck $log
+        deck::run_batch $deck $log modulator
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     puts "modulator: ngspice took [format %.0f $seconds] s"

@@ -34,11 +34,14 @@ proc ngspice {args} {
     error "ngspice: the session ended early"
 }
 
-# Set the trim sources to a code
+# Set the trim pins to a code
+
+# Each pin is a copy of the VDDD source, so a set bit follows the supply ramp
+# of a new power-up as a tester's driver would.
 proc code_commands {code} {
     set commands {}
-    foreach name {vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 vtrim5} bit [trim::bits $code] {
-        lappend commands "alter $name dc = [expr {$bit ? $::env(SIGNOFF_VDDD) : 0}]"
+    foreach name {etrim0 etrim1 etrim2 etrim3 etrim4 etrim5} bit [trim::bits $code] {
+        lappend commands "alter $name gain = $bit"
     }
     return $commands
 }
@@ -84,17 +87,28 @@ proc offset_at {code} {
 }
 
 # Power up again through the supply ramp at a tight tolerance
-proc power_up {args} {
+proc power_up {ramp args} {
     global tolerance
-    ngspice reset "option reltol=1e-4" {*}$args "delete all" "stop when time = 2e-6" run "option reltol=$tolerance"
+    ngspice reset "option reltol=$ramp" {*}$args "delete all" "stop when time = 2e-6" run "option reltol=$tolerance"
 }
 
 # Offset at a code and temperature, from a new power-up
+
+# A power-up that stalls is run again with a tighter tolerance on the ramp.
 proc offset_from_start {code temperature} {
     global warmup steps clocks_per_code
-    power_up "option temp=$temperature" {*}[code_commands $code]
-    run_to [expr {$warmup + $clocks_per_code}] resume
-    return [offset_over $warmup $steps "code $code at $temperature C"]
+    foreach ramp {1e-4 2e-5} {
+        if {[catch {
+            power_up $ramp "option temp=$temperature" {*}[code_commands $code]
+            run_to [expr {$warmup + $clocks_per_code}] resume
+        } failure]} {
+            if {![string match "*imestep too small*" $failure]} { error $failure }
+            puts "trim: the power-up at $temperature C stalled (time step too small) at reltol $ramp"
+            continue
+        }
+        return [offset_over $warmup $steps "code $code at $temperature C"]
+    }
+    error "every power-up at $temperature C stalled (timestep too small)"
 }
 
 if {[catch {
@@ -127,17 +141,17 @@ vlow low 0 0
 rtest low test_en 50
 rsta low stim_a 50
 rstb low stim_b 50
-vtrim0 trim0_source 0 dc 0
+etrim0 trim0_source 0 digital 0 0
 rtrim0 trim0_source trim0 50
-vtrim1 trim1_source 0 dc 0
+etrim1 trim1_source 0 digital 0 0
 rtrim1 trim1_source trim1 50
-vtrim2 trim2_source 0 dc 0
+etrim2 trim2_source 0 digital 0 0
 rtrim2 trim2_source trim2 50
-vtrim3 trim3_source 0 dc 0
+etrim3 trim3_source 0 digital 0 0
 rtrim3 trim3_source trim3 50
-vtrim4 trim4_source 0 dc 0
+etrim4 trim4_source 0 digital 0 0
 rtrim4 trim4_source trim4 50
-vtrim5 trim5_source 0 dc 0
+etrim5 trim5_source 0 digital 0 0
 rtrim5 trim5_source trim5 50
 
 * blocks as the top level joins them
@@ -177,7 +191,7 @@ xinteg2 vdda 0 outp outn vref vcmi vcmo ib2 ph1 ph1b ph1e ph2 ph2b ph2e
     set done 0
     foreach tolerance {5e-4 2e-4} {
         if {[catch {
-            power_up
+            power_up 1e-4
             set next $warmup
             run_to $warmup resume
             lassign [trim::search offset_at] found seen
@@ -198,8 +212,9 @@ xinteg2 vdda 0 outp outn vref vcmi vcmo ib2 ph1 ph1b ph1e ph2 ph2b ph2e
     if {!$done} { error "every tolerance stalled" }
 
     # drift at the found code, each temperature from its own power-up
-    # Drift is a stretch figure. A power-up that stalls leaves it unmeasured
-    # and says so, rather than voiding the binding trim figures.
+    # Drift is a stretch figure. A power-up that stalls at both ramp
+    # tolerances leaves it unmeasured and says so, rather than voiding the
+    # binding trim figures.
     set values [list [dict get $seen $found]]
     set drift ""
     if {[catch {

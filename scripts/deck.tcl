@@ -36,12 +36,41 @@ proc deck::check_log {path} {
 }
 
 # Run ngspice in batch on a deck
-proc deck::run_batch {deck log} {
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
+
+# Every line goes to the log as ngspice writes it. With a label, the deck's
+# own "progress:" lines are also printed under that label while it runs.
+proc deck::run_batch {deck log {label ""}} {
+    set command [list ngspice -b $deck]
+    if {[auto_execok stdbuf] ne ""} { set command [linsert $command 0 stdbuf -oL] }
+    set pipe [open |[concat $command {2>@1}] r]
+    set handle [open $log w]
+    while {[gets $pipe line] >= 0} {
+        puts $handle $line
+        if {$label ne "" && [regexp {^progress: (.*)} $line -> text]} {
+            puts "$label: $text"
+            flush stdout
+        }
+    }
+    close $handle
+    if {[catch {close $pipe} message]} {
         check_log $log
         error "deck: ngspice on $deck ended with an error: $message; see $log"
     }
     return [check_log $log]
+}
+
+# Control lines that resume a stopped transient and report every few clocks
+proc deck::progress_stops {clocks every} {
+    variable period
+    variable first_edge
+    if {$every < 1} { error "deck: progress every $every clocks" }
+    set lines {}
+    for {set clock $every} {$clock < $clocks} {incr clock $every} {
+        set time [expr {$first_edge + ($clock + 0.25) * $period}]
+        lappend lines "delete all" "stop when time = $time" resume "echo \"progress: $clock of $clocks clocks\""
+    }
+    lappend lines "delete all" resume "echo \"progress: $clocks of $clocks clocks\""
+    return [join $lines \n]
 }
 
 # Supplies, references and clock through their source impedances
@@ -56,11 +85,13 @@ proc deck::sources {} {
     variable first_edge
     set high [expr {$period / 2 - 1e-9}]
     return [string map [list @PERIOD@ $period @HIGH@ $high @EDGE@ $first_edge @RAMP@ $deck::ramp] {
-* supplies through 1 ohm
+* supplies through 1 ohm, decoupled at the pins as on the board
 vsupply supply 0 pwl(0 0 @RAMP@ {vdd})
 rsupply supply vdda 1
+cvdda vdda 0 100n
 vdigital digital 0 pwl(0 0 @RAMP@ {vddd})
 rdigital digital vddd 1
+cvddd vddd 0 100n
 
 * references from one 1 V source on two paths, up before the macro
 vreference reference 0 1.0

@@ -1,0 +1,64 @@
+#!/usr/bin/env tclsh
+# OTA1 bench on the drawn integrator
+
+set root [pwd]
+source [file join $root scripts netlist.tcl]
+source [file join $root scripts deck.tcl]
+
+# Read a whole file
+proc slurp {path} {
+    if {![file readable $path]} { error "cannot read $path" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+if {[catch {
+    set folder [deck::env SIGNOFF_DIR]
+    set header [deck::env SIGNOFF_HEADER]
+    set netlist [deck::env SIGNOFF_NETLIST]
+
+    # open integrator 1 at its input-pair and sink gates
+    # The extraction is one flat subcircuit, so the loops are opened by moving
+    # gates: the pair's gates off the summing nodes and the sinks' gates off
+    # the common-mode control, onto the probe nets of bench/ota1.sp.
+    set moves {sumn gn sump gp cmfb cmg}
+    lassign [netlist::move_gates [slurp $netlist] integ1 integ1_opened $moves] opened moved
+    set opened_path [file join $folder opened.sp]
+    deck::write $opened_path $opened
+
+    # check that exactly the pair and the sinks moved
+    set schematic [netlist::gate_width [slurp [file join $root netlist integ1.sp]] integ1_ota {INP INN CMFB}]
+    foreach {net port} {sumn INP sump INN cmfb CMFB} {
+        lassign [dict get $moved $net] count width
+        set want [dict get $schematic $port]
+        puts "ota1: moved $count gates off $net, [format %.2f [expr {$width * 1e6}]] um against [format %.2f [expr {$want * 1e6}]] um in the schematic"
+        if {$want <= 0 || abs($width - $want) > 1e-3 * $want} {
+            error "the gates moved off $net are not exactly the OTA's own"
+        }
+    }
+
+    # write and run the deck
+    set body [split [string map [list {$ROOT} $root] [slurp [file join $root bench ota1.sp]]] \n]
+    set text "[lindex $body 0]\n.include \"$header\"\n.include \"$opened_path\"\n[join [lrange $body 1 end] \n]"
+    set deck [file join $folder ota1.sp]
+    set log [file join $folder ota1.log]
+    deck::write $deck $text
+    puts "ota1: running ngspice on $deck"
+    set output [deck::run_batch $deck $log]
+
+    # pass on the progress lines and the figures
+    set figures 0
+    foreach line [split $output \n] {
+        if {[string match "progress:*" $line]} { puts "ota1: [string range $line 10 end]" }
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            puts $line
+            incr figures
+        }
+    }
+    if {$figures == 0} { error "ngspice printed no figure; see $log" }
+} message]} {
+    puts stderr "ota1: $message"
+    exit 1
+}

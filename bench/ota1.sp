@@ -54,12 +54,11 @@ rtrim5 lowsrc T5 50
 * bias block
 xbias VDDA VSSA IB1 IB2 VCMO bias
 
-* integrator 1 opened between its OTA, its CMFB and its network
-.include "$ROOT/build/wired/integ1.sp"
-xota VDDA VSSA IB1 gn gp OUTP OUTN cmg VBN integ1_ota
-xcmfb VDDA VSSA OUTP OUTN VCMO VBN cmn PH1 PH1B PH2 PH2B integ1_cmfb
-xnet VDDA VSSA INP INN VREF VREFT VCMI PH1 PH1B PH1E PH2 PH2B PH2E Y YB TEST STA STB
-+ T0 T1 T2 T3 T4 T5 SUMP SUMN OUTP OUTN integ1_net
+* integrator 1 as extracted, opened at its input-pair and sink gates
+* The pair device on SUMN is the OTA's non-inverting input, so its gate
+* comes out on gn, and the sinks' gates come out on cmg.
+xdut VDDA VSSA INP INN VREF VREFT VCMI VCMO IB1 PH1 PH1B PH1E PH2 PH2B PH2E Y YB TEST STA STB
++ T0 T1 T2 T3 T4 T5 OUTP OUTN SUMN SUMP cmn gn gp cmg integ1_opened
 
 * next stages
 * Integrator 2 takes the bench's alternating DAC bit, so it integrates the
@@ -114,13 +113,18 @@ rt2cn t2cn xload.cmfb {2*rtie} noisy=0
 
 
 * starting guesses for the operating point
+* The probe nets gp, gn and cmg get no guess of their own, because they only
+* reach the moved gates and the probe sources. On the extracted integrator a
+* nodeset on cmg stopped Newton, gmin and source stepping in the first
+* operating point, and one on gp and gn did the same in PH2.
 .param guess_op={vdd/2} guess_on={vdd/2} guess_sp=0.5 guess_sn=0.5 guess_cm=0.8 comp_y=1
 .nodeset v(OUTP)={guess_op} v(OUTN)={guess_on} v(SUMP)={guess_sp} v(SUMN)={guess_sn}
-+ v(gp)={guess_sp} v(gn)={guess_sn} v(cmn)={guess_cm} v(cmg)={guess_cm}
++ v(cmn)={guess_cm}
 + v(OUT2P)={vdd/2} v(OUT2N)={vdd/2} v(xload.sump)=0.5 v(xload.sumn)=0.5 v(xload.cmfb)=0.8
-+ v(xbias.vn)=0.9 v(xbias.vp)={vdd-1} v(IB1)={vdd-0.95} v(VBN)=0.8
-+ v(xota.foldp)=0.28 v(xota.foldn)=0.28 v(xota.tail)={vdd-1.15} v(xota.loadp)={vdd-0.25}
-+ v(xota.loadn)={vdd-0.25} v(xota.nbc)=1.1 v(xota.pbc)={vdd-1.2}
++ v(xbias.vn)=0.9 v(xbias.vp)={vdd-1} v(IB1)={vdd-0.95} v(xdut.vbn)=0.8
++ v(xdut.xota_foldp)=0.28 v(xdut.xota_foldn)=0.28 v(xdut.xota_tail)={vdd-1.15}
++ v(xdut.xota_loadp)={vdd-0.25} v(xdut.xota_loadn)={vdd-0.25} v(xdut.xota_nbc)=1.1
++ v(xdut.xota_pbc)={vdd-1.2}
 + v(xcomp.latn)={vdd*(1-hold1*comp_y)} v(xcomp.latp)={vdd*(1-hold1*(1-comp_y))}
 + v(cy)={vdd*comp_y} v(cyb)={vdd*(1-comp_y)}
 

@@ -39,19 +39,25 @@ if {[catch {
         }
     }
 
+    # report what the opened netlist holds
+    set devices [regexp -all -line -nocase {^x\S*\s} $opened]
+    set wires [regexp -all -line -nocase {^cw\S*\s} $opened]
+    puts "ota1: integ1_opened has $devices device instances and $wires wire capacitors"
+
     # write and run the deck
+    # The header's text goes into the deck itself, so that the deck alone
+    # shows the corner, as the crossing runs check.
     set body [split [string map [list {$ROOT} $root] [slurp [file join $root bench ota1.sp]]] \n]
-    set text "[lindex $body 0]\n.include \"$header\"\n.include \"$opened_path\"\n[join [lrange $body 1 end] \n]"
-    set deck [file join $folder ota1.sp]
-    set log [file join $folder ota1.log]
+    set text "[lindex $body 0]\n[string trimright [slurp $header]]\n.include \"$opened_path\"\n[join [lrange $body 1 end] \n]"
+    set deck [file join $folder run.sp]
+    set log [file join $folder run.log]
     deck::write $deck $text
     puts "ota1: running ngspice on $deck"
-    set output [deck::run_batch $deck $log]
+    set output [deck::run_batch $deck $log ota1]
 
-    # pass on the progress lines and the figures
+    # pass on the figures
     set figures 0
     foreach line [split $output \n] {
-        if {[string match "progress:*" $line]} { puts "ota1: [string range $line 10 end]" }
         if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
             puts $line
             incr figures

@@ -40,10 +40,22 @@ Every figure comes from the schematics with estimated wire loads, in runs of `tc
 | comparator resolve_ns | | 3.03 | 2.09 | 1.05 | 1.67 | 1.67 |
 | comparator decision_errors | | 0 | 0 | 0 | 0 | 0 |
 
-(1) At tt_bcs the committed ota1 bench prints no figure: its held operating point in PH1 fails to converge. The figures in this column come from the same bench with integrator 2's DAC bit taken from the comparator, which keeps that load out of the rails. That variant failed at ss_cold instead, so it was not kept, and the miss is listed in signoff/pending.
+(1) At tt_bcs the committed ota1 bench prints no figure: its held operating point in PH1 fails to converge. The figures in this column come from the same bench with integrator 2's DAC bit taken from the comparator, which keeps that load out of the rails. That variant failed at ss_cold instead, so it was not kept. On the extracted integrator 1 the ota1 bench, which no longer sets starting guesses on its probe nets, prints figures at tt_bcs: gain_db 73.5, pm_deg 78.9, cm_pm_deg 89.7, gain_08_db 70.1 and noise_uv 7.6 (`tclsh scripts/crossings.tcl ota1 -corner tt_bcs`, 2026-12-21).
 
 The ff_hot_low figures of ota1 and ota2 equal those of `signoff sim` at ff_hot with `--at vdd=3.0`, which is the same point. The comparator figures include 12 decisions at ±1 and ±0.5 mV, at VCMO (0.485 VDDA) and 0.45 V on either side of it.
 
 ## Clock generator, level shifters and test path
 
-The clockgen, shifters and testpath benches are measured at the same five crossings separately, and their figures are still to be added here.
+These three benches were run with `signoff sim signoff/kowsig.toml BENCH` on 2026-12-21, on the schematics with estimated wire loads, at the three crossings that the locked corners reach through `--at` (`--corner ss_cold --at temp=105`, `--corner ff_hot --at vdd=3.0` and `--corner ff_hot --at temp=-40`). The clockgen and shifters runs also pass `--at vdd=...,vddd=...` for the VDDA and VDDD of the crossing, because those benches otherwise take the 3.6 V and 1.08 V of their own rows. They were not run at tt_wcs and tt_bcs: the clock generator and the level shifters contain no resistor or capacitor of the kit, and the test-path figure at those two points is still to be measured.
+
+| Bench and figure | Limit | ss_hot | ff_hot_low | ff_cold |
+|---|---|---|---|---|
+| clockgen nonoverlap_ns | at least 4 ns (own row, at ss_cold) | 11.98 | 10.45 | 5.39 |
+| clockgen early_ns | | 7.54 | 6.61 | 3.26 |
+| clockgen supply_ua | | 11.05 | 13.33 | 16.06 |
+| shifters shifter_failures | 0 (own row, at ss_cold) | 0 | 0 | 0 |
+| shifters up_delay_ns | | 1.667 | 0.967 | 0.736 |
+| shifters down_delay_ns | | 1.509 | 0.802 | 0.754 |
+| testpath half_error_pct | at most 2 % (own row) | 0.0096 | 0.316 | 1.094 |
+
+The test-path figure grows to 1.09 % at ff_cold, inside its 2 % limit. It falls to 0.035 % there when the stimulus edges come 39 ns after CLK rises instead of 5 ns, so the likely cause is the stimulus edge arriving while PH2E opens, 6.1 ns after CLK rises at that crossing.

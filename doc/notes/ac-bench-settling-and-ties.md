@@ -8,7 +8,7 @@ After eight clocks the output common mode of OTA1 was still 50 to 80 mV from its
 
 ## Integrator 2 load and the held operating points
 
-In the ota1 bench integrator 2 takes the bench's alternating DAC bit, so it integrates the mean of integrator 1's output and ends near a rail. That sets the same load for OTA1, but at tt with bcs passives the held operating point in PH1 then fails to converge (crossing run of 2026-12-21). Two variants were tried on 2026-12-21 and neither is in the bench. With the load's DAC bit taken from the comparator, as in the modulator, integrator 2 stays in range and tt with bcs passives converges, but at ss_cold the held operating point in PH1 landed on a wrong state (a summing node at 2.0 V) from fixed guesses, and did not converge with 41 nodes started at their transient values. With ties of 100 to 500 Mohm that operating point converged to the right state, and at 1 Gohm it jumped to a state with both summing nodes near 1.9 V, where the PMOS input pair is off. The ties from the outputs carry the common mode too, so the tied network has a second operating point. Open: ties that carry only the differential output to the summing nodes and hold their common mode at its transient value. The tt_bcs miss is in signoff/pending.
+In the ota1 bench integrator 2 takes the bench's alternating DAC bit, so it integrates the mean of integrator 1's output and ends near a rail. That sets the same load for OTA1, but at tt with bcs passives the held operating point in PH1 then fails to converge (crossing run of 2026-12-21). Two variants were tried on 2026-12-21 and neither is in the bench. With the load's DAC bit taken from the comparator, as in the modulator, integrator 2 stays in range and tt with bcs passives converges, but at ss_cold the held operating point in PH1 landed on a wrong state (a summing node at 2.0 V) from fixed guesses, and did not converge with 41 nodes started at their transient values. With ties of 100 to 500 Mohm that operating point converged to the right state, and at 1 Gohm it jumped to a state with both summing nodes near 1.9 V, where the PMOS input pair is off. The ties from the outputs carry the common mode too, so the tied network has a second operating point. On the extracted integrator 1 the bench, with no starting guesses on its probe nets, converges at tt with bcs passives as well, and the miss is closed (design note "OTA1 bench on the extracted integrator: guesses on the probe nets").
 
 ## First operating point of the ota1 transient
 

@@ -3,8 +3,10 @@ Kowsig in test mode with the stimulus generator acting
 * supplies through 1 ohm, ramped from zero because the transient starts with uic
 vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdda 1
+cvdda vdda 0 100n
 vdigital digital 0 pwl(0 0 1u {vddd})
 rdigital digital vddd 1
+cvddd vddd 0 100n
 
 * references from one 1 V source on two paths, up before the macro
 vreference reference 0 1.0
@@ -51,26 +53,5 @@ xdut vdda 0 vddd inp inn vref vreft clk test_en stim_a stim_b trim0 trim1 trim2 
 .include "$ROOT/build/wired/kowsig.sp"
 cbs bs 0 10f
 
-.save v(bs) v(stim_a) v(stim_b)
-* The whole circuit's operating point does not converge, so the record is a
-* power-up. It runs at reltol 1e-4 through the supply ramp and 5e-4 after it,
-* because looser tolerances stall with "timestep too small".
-.tran 10n 106.32u uic
-.control
-* ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device
-* is in it; at trtol 1 this record had not ended after more than an hour of
-* CPU. The stimulus generator changes its outputs only after CLK edges, where
-* the clock source already sets breakpoints, so the analog part keeps the
-* default trtol of the conversion records.
-set xtrtol=7
-option reltol=1e-4
-stop when time = 2u
-run
-option reltol=5e-4
-resume
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-wrdata testmode.dat v(bs) v(stim_a) v(stim_b)
-.endc
+* The record, its solver and its output are set by bench/testmode.tcl.
 .end

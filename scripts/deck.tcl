@@ -44,14 +44,27 @@ proc deck::run_batch {deck log {label ""}} {
     if {[auto_execok stdbuf] ne ""} { set command [linsert $command 0 stdbuf -oL] }
     set pipe [open |[concat $command {2>@1}] r]
     set handle [open $log w]
+    set stalled ""
     while {[gets $pipe line] >= 0} {
         puts $handle $line
         if {$label ne "" && [regexp {^progress: (.*)} $line -> text]} {
             puts "$label: $text"
             flush stdout
         }
+
+        # stop at the first stall, because a later resume would start the
+        # transient again from time zero
+        if {[regexp {[Tt]imestep too small} $line]} {
+            set stalled [string trim $line]
+            catch {exec kill {*}[pid $pipe]}
+            break
+        }
     }
     close $handle
+    if {$stalled ne ""} {
+        catch {close $pipe}
+        error "deck: ngspice stalled ($stalled); see $log"
+    }
     if {[catch {close $pipe} message]} {
         check_log $log
         error "deck: ngspice on $deck ended with an error: $message; see $log"

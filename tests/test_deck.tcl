@@ -55,6 +55,16 @@ harness::case "a batch run relays its progress lines" {
     if {![string match "*progress: 40 ns done*" [deck::check_log $log]]} { error "progress line not in the log" }
 }
 
+harness::case "a batch run stops at its first stall" {
+    set log [file join $here .. build tests stall.log]
+    set started [clock milliseconds]
+    harness::fails { deck::run_batch [file join $here cases stall_then_more.sp] $log } "*stalled*imestep too small*"
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {[string match "*after the stall*" $text]} { error "ngspice ran on after the stall" }
+}
+
 harness::case "a batch run of a broken deck fails" {
     set log [file join [pwd] build tests broken.log]
     harness::fails { deck::run_batch [file join $here cases broken.sp] $log } "*deck:*"

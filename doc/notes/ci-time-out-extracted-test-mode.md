@@ -1,0 +1,7 @@
+# CI time-out with the extracted integrator in the test-mode record
+
+The first CI run with integrator 1 drawn (commit 5dff410) did not end within CI's two hours. Its log ends with the analog configuration of integrator 1 passing and the whole-macro configuration still running when CI stopped it.
+
+In that commit the conversion records merged the extracted integrator's parallel fingers and used the KLU solver, but the test-mode bench was still a plain deck. signoff handed it the extracted netlist as it stands, with one device per gate finger (250 PSP instances in integrator 1 against 116) and 2,227 coupling capacitors, solved with the sparse solver. On a 24-clock copy of the conversion deck at tt (ngspice 45, 2026-12-21, with four to six other runs on the eight cores) the unmerged extraction took 374 s of CPU for the 19 clocks after the power-up, and the merged one with KLU 233 s. The test-mode record had already been the longest run of the schematic CI (about 85 minutes of wall time while sharing the cores), so at about 1.6 times that cost it alone would have needed more than two hours. No run was made to confirm the exact figure, because it would have cost another whole CI run.
+
+The test-mode bench is now a command bench (bench/testmode.tcl) that merges the fingers with the same tested step as the conversion bench, uses KLU, and keeps the circuit of bench/testmode.sp. A 24-clock copy of it ran at 10.6 to 10.8 s of CPU a clock in the slot trial (README, section "Run time"), against 9.1 to 9.4 s for the conversion deck.

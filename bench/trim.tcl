@@ -6,7 +6,10 @@ source [file join $root scripts measure.tcl]
 source [file join $root scripts deck.tcl]
 source [file join $root scripts trim_search.tcl]
 
-set warmup 12
+# Wait 30 clocks after the supply ramp, at every power-up. VCMO and the
+# output common mode come down from VDDA over about 30 clocks, and the drawn
+# integrator turns that movement into up to 3 mV of offset.
+set warmup 30
 set steps 4
 set clocks_per_code [expr {$steps + 1}]
 
@@ -67,6 +70,18 @@ proc offset_over {first count label} {
     return $millivolts
 }
 
+# CPU seconds of the ngspice session so far
+proc session_cpu {} {
+    global session
+    if {[catch {
+        set handle [open /proc/[lindex [pid $session] 0]/stat]
+        set fields [split [read $handle]]
+        close $handle
+        set seconds [expr {double([lindex $fields 13] + [lindex $fields 14]) / [exec getconf CLK_TCK]}]
+    }]} { return "" }
+    return $seconds
+}
+
 # Run on to the end of a clock
 proc run_to {clock command} {
     set stop [expr {$deck::first_edge + ($clock + 0.25) * $deck::period}]
@@ -103,7 +118,7 @@ proc offset_from_start {code temperature} {
             run_to [expr {$warmup + $clocks_per_code}] resume
         } failure]} {
             if {![string match "*imestep too small*" $failure]} { error $failure }
-            puts "trim: the power-up at $temperature C stalled (time step too small) at reltol $ramp"
+            puts "trim: the power-up at $temperature C stalled at reltol $ramp ($failure)"
             continue
         }
         return [offset_over $warmup $steps "code $code at $temperature C"]
@@ -187,11 +202,14 @@ xinteg2 vdda 0 outp outn vref vcmi vcmo ib2 ph1 ph1b ph1e ph2 ph2b ph2e
 
     # power up once, then search with the running transient
     # A run that stalls with "timestep too small" is done again from the start
-    # with a tighter tolerance, as the conversion bench does.
+    # with tighter tolerances on the clocks and on the supply ramp, because
+    # some samples stall in the ramp itself at reltol 1e-4.
+    # KLU saves about a fifth of the time on the extracted integrator, and
+    # the retry takes the sparse solver, which has run every record.
     set done 0
-    foreach tolerance {5e-4 2e-4} {
+    foreach {tolerance ramp solver} {5e-4 1e-4 klu 2e-4 2e-5 sparse} {
         if {[catch {
-            power_up 1e-4
+            power_up $ramp "option $solver"
             set next $warmup
             run_to $warmup resume
             lassign [trim::search offset_at] found seen
@@ -199,17 +217,21 @@ xinteg2 vdda 0 outp outn vref vcmi vcmo ib2 ph1 ph1b ph1e ph2 ph2b ph2e
             set reach_up [expr {[dict get $seen 31] - $zero}]
             set reach_down [expr {$zero - [dict get $seen -31]}]
             set residual [expr {abs([dict get $seen $found])}]
-
+            set zero_after [offset_at 0]
         } failure]} {
             if {![string match "*imestep too small*" $failure]} { error $failure }
-            puts "trim: the transient stalled (time step too small) at reltol $tolerance"
-            puts "trim: starting again with reltol [expr {$tolerance == 5e-4 ? {2e-4} : {none left}}]"
+            puts "trim: the transient stalled at reltol $tolerance, ramp at $ramp, $solver solver ($failure)"
+            puts "trim: starting again with reltol [expr {$tolerance == 5e-4 ? {2e-4, ramp at 2e-5, sparse solver} : {none left}}]"
             continue
         }
         set done 1
         break
     }
     if {!$done} { error "every tolerance stalled" }
+
+    # check that code 0 held through the search
+    set change [trim::check_settled $zero $zero_after 0.125]
+    puts "trim: code 0 moved by [format %.3f $change] mV over the search"
 
     # drift at the found code, each temperature from its own power-up
     # Drift is a stretch figure. A power-up that stalls at both ramp
@@ -225,6 +247,8 @@ xinteg2 vdda 0 outp outn vref vcmi vcmo ib2 ph1 ph1b ph1e ph2 ph2b ph2e
         puts "trim: drift not measured, a power-up away from 27 C stalled (time step too small)"
     }
 
+    set cpu [session_cpu]
+    if {$cpu ne ""} { puts "trim: ngspice used [format %.0f $cpu] s of CPU" }
     catch {ngspice quit}
     catch {close $session}
     puts "trim: untrimmed offset [format %.3f $zero] mV, found code $found"

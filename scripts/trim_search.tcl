@@ -39,3 +39,15 @@ proc trim::search {measure} {
     set found [nearer $low [dict get $seen $low] $high [dict get $seen $high]]
     return [list $found $seen]
 }
+
+# Compare code 0 before and after the search
+
+# Returns the change in mV, or fails when it exceeds limit, because the
+# integrator was still settling and every reach would be biased.
+proc trim::check_settled {before after limit} {
+    set change [expr {$after - $before}]
+    if {abs($change) > $limit} {
+        error "trim: code 0 moved by [format %.3f $change] mV during the search, more than $limit mV, so the warm-up is too short"
+    }
+    return $change
+}

@@ -45,4 +45,14 @@ harness::case "search measures few codes" {
     if {[dict size $seen] > 10} { error "measured [dict size $seen] codes" }
 }
 
+harness::case "settled code 0 passes in both directions" {
+    harness::near [trim::check_settled 0.74 0.70 0.125] -0.04 1e-9
+    harness::near [trim::check_settled -0.20 -0.10 0.125] 0.10 1e-9
+}
+
+harness::case "moving code 0 fails" {
+    harness::fails { trim::check_settled -1.99 0.74 0.125 } "*moved by 2.730 mV*warm-up*"
+    harness::fails { trim::check_settled 0.5 0.3 0.125 } "*moved by -0.200 mV*"
+}
+
 harness::finish

@@ -146,3 +146,156 @@ failing case. A second review of the plan added the cases S1 to S4.
        and once every tone period.
      - stimgen check in the unit tests (a level and tone change without a
        reset); the self-checking stimgen bench is listed in signoff/pending
+
+Review of the first circuit
+---------------------------
+
+The first transistor-level modulator was reviewed by reading its netlists,
+benches and notes, running the short block benches at tt and at two
+crossings, running ``make sim`` on a fresh clone, and comparing its
+waveforms with an ideal loop. C11 needs the model and is taken with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - OTA1 kept 54.1 dB with its outputs 0.8 V a side of their common
+       mode at ff, 105 C, 3.0 V, because the PMOS output cascode entered
+       triode (0.25 V across it).
+     - high
+     - Cascodes twice as wide, longer PMOS current units, retuned triode
+       biases and VCMO at 0.485 VDDA. OTA1 keeps 67.3 dB there and 69.8 to
+       69.9 dB at the three corners; OTA2 keeps 51.7 dB there (schematic,
+       design note on OTA1 gain at full output swing).
+     - own rows ota1_gain_swing, ota1_gain_swing_low_supply,
+       ota2_gain_swing and ota2_gain_swing_low_supply; crossings page
+   * - C2
+     - OTA1's in-band flicker was about 17 uV at the modulator input
+       against 10 uV in the budget, set by the sinks and the PMOS loads.
+     - medium
+     - Sinks 9.6/4 um (22 units), PMOS units 16/2 um and a 128/1 um input
+       pair. The ota1 bench prints the in-band input-referred noise from
+       ``.noise`` (noise_uv, an estimate): 7.5 uV at tt, 6.4 to 8.8 uV over
+       the corners (schematic, design note on OTA1 flicker noise).
+     - ota1 bench, figure noise_uv (unlocked, for the model)
+   * - C3
+     - The test-mode tone row cannot see a miswired test path, because the
+       delay filter passes fs/256 with -0.032 dB.
+     - high
+     - bench/testpath.sp drives STA and STB with different patterns and
+       measures the charge and sign of each half from integrator 1's output
+       steps. Clean: 0.016, 0.013 and 0.009 % at tt, ss_cold and ff_hot
+       (schematic). The planted fault that gates half B from STA reads
+       100 % (patch of the schematic and the layout script).
+     - own row test_path; planted fault testpath_half_b_on_sta.patch
+   * - C4
+     - The crossings were neither run nor recorded, which hid C1.
+     - high
+     - ``make crossings`` runs the block benches at ss 105 C 3.0 V, ff
+       105 C 3.0 V, ff -40 C 3.6 V and tt with wcs and bcs passives, and
+       checks each run's deck for its corner. Every figure is on the
+       crossings page; the one bench that gives no figure (ota1 at tt with
+       bcs passives) is listed in signoff/pending.
+     - crossings page (doc/crossings.md)
+   * - C5
+     - Integrator 2's Cs2, Cd2 and CMFB sense capacitors had their bottom
+       plates on the summing and control nodes, only so that the bench's
+       ties converged.
+     - medium
+     - Top plates back on the summing and control nodes. The ota2 bench
+       runs a 48-clock settled transient and ties through 1 Gohm. Its
+       margins now print at ff_hot: 82.8 and 71.6 deg (schematic).
+     - ota2 bench (rows ota2_phase_margin and ota2_cm_phase_margin), every
+       corner
+   * - C6
+     - ``make sim`` never drew its plot, installed no gnuplot and printed
+       nothing while it ran.
+     - high
+     - scripts/sim.tcl draws the plot whatever the verdict and then returns
+       the verdict, the ``plotter`` target installs gnuplot-nox when it is
+       missing, and the bench reports every 16 clocks.
+     - ``make sim`` on a fresh clone with an empty HOME
+   * - C7
+     - A model started from zero can miss the transistors' swing at a DC
+       input by up to 60 % with every parameter right.
+     - high
+     - The conversion record saves both integrators' outputs, Y, YB and the
+       comparator's latch nodes, so the model can start from its state.
+       The open-loop comparison itself comes with the model.
+     - Not built yet: row model_agreement is listed in signoff/pending
+   * - C8
+     - The ota1 bench took its AC after eight clocks, with the output common
+       mode still 50 to 80 mV off.
+     - medium
+     - The ota1 and ota2 benches run 48 clocks and fail unless the last
+       clock moves every tied node less than its stated bound (design note
+       on settled transients and 1 Gohm ties).
+     - ota1 and ota2 benches, every corner
+   * - C9
+     - The plan's leak formula overstated integrator 1's leak three times.
+     - low
+     - Plan corrected. The model will derive its leak from the measured gain
+       and capacitor ratio.
+     - Not built yet: the model is listed in signoff/pending
+   * - C10
+     - PH1EB and PH2EB were driven but unused, and their 0.16 ns edges set
+       the smallest time steps of the whole-circuit record.
+     - medium
+     - Both nets and their drivers removed. A reshaped clock generator saved
+       only about 5 % of the time points and its faster variants stalled,
+       so it stays (design note on clock edges, time steps and the KLU
+       solver). The whole-circuit decks use KLU, with the sparse solver as
+       the fallback after a stall.
+     - CI wall time and one clock's CPU time in the README
+
+Review of the plan for the drawn core
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The OTA1 rows would never see the drawn integrator: the ota1 bench
+       opened the loop between integ1's schematic subcircuits, which the
+       flat extraction lacks, and a library-wide ``netlist`` key would
+       override the layout.
+     - high
+     - integ1's cell entry has ``netlist = ""`` beside its layout.
+       bench/ota1.tcl moves the input-pair and sink gates of the extracted
+       netlist onto the bench's probe nets and fails unless their widths
+       equal the schematic's pair and sinks exactly (netlist step tested in
+       tests/test_netlist.tcl). The probe nets carry no nodeset, because a
+       guess on them stopped every operating point of the extraction
+       (design note "OTA1 bench on the extracted integrator: guesses on
+       the probe nets").
+     - ota1 rows on the extracted netlist at tt, ss_cold, ff_hot and ff_hot
+       at 3.0 V, and the tt_bcs crossing (``signoff sim`` of ota1)
+   * - P2
+     - The settle deck instantiated clockgen, bias, integ2 and comparator,
+       which the analog configuration does not list.
+     - high
+     - bench/settle.sp includes the built netlists of those blocks itself,
+       and signoff/kowsig.toml drops the copies of its own cells.
+     - row settling in both configurations
+   * - P5
+     - The extraction brings one device per gate finger (250 PSP instances
+       in integrator 1 against 116), about 1.8 times the schematic's CPU
+       in the settle deck.
+     - high
+     - Whole-circuit benches that draw no mismatch merge parallel fingers
+       with equal terminals and size back into one instance with ``m``
+       (netlist::merged_copy, tested in tests/test_netlist.tcl). Both
+       configurations run at the same time.
+     - CI wall time and one clock's CPU time in the README

@@ -69,56 +69,71 @@ You need these tools on the path:
 |---|---|
 | `signoff` | The project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. |
 | ngspice 45 with OSDI | Every circuit simulation |
-| IHP SG13G2 kit under `$PDK_ROOT` | Device models (sg13_hv, cap_cmim, rsil, rppd, rhigh) and the sg13g2_stdcell driver of the test-mode bench |
+| IHP SG13G2 kit under `$PDK_ROOT` | Device models (sg13_hv, cap_cmim, rsil, rppd, rhigh), the PCells and rule decks of integrator 1's layout, and the sg13g2_stdcell driver of the test-mode bench |
+| KLayout with its Python module (`$PYTHON_EXE`) | The layout script of integrator 1 |
+| Magic and Netgen | Extraction and LVS, run by `signoff` |
 | Icarus Verilog | The stimulus generator under ngspice's d_cosim |
 | tclsh 8.6, GNU make, patch | Benches, measurements and tests (`.ci/run` installs these from Debian when they are missing) |
-| gnuplot | The plot of `make sim` |
+| gnuplot | The plot of `make sim` (installed from Debian's gnuplot-nox when it is missing) |
 
-Two commands get you going:
+Three commands get you going:
 
 ```
+make layout         # integrator 1 drawn into build/layout/integ1.gds, with doc/integ1_layout.png
 make sim            # whole modulator at tt (CORNER=ss TEMP=-40 VIN=0.6 to change it)
 make test           # what CI runs: build, unit tests, signoff run, pending list
 ```
 
-`make sim` runs the conversion bench through `signoff sim` and plots integrator 1's output and the bitstream to build/sim/modulator.png. `.ci/run` installs the Debian packages the tests need and calls `make test`.
+`make sim` runs the conversion bench through `signoff sim`, reports every 16 clocks, and plots integrator 1's output and the bitstream to build/sim/modulator.png whatever the verdict, and then returns the verdict. `.ci/run` installs the Debian packages the tests need and calls `make test`.
 
 | Target | Action |
 |---|---|
-| `make build` | Writes build/wired/ (schematics with estimated wire loads), the stimulus driver taken from the kit, and the compiled stimulus generator |
+| `make build` | Writes build/wired/ (schematics with estimated wire loads), the layout of integrator 1, the stimulus driver taken from the kit, and the compiled stimulus generator |
+| `make layout` | Integrator 1 from the kit's PCells, with a PNG of the drawing for doc/ |
 | `make sim` | Whole modulator at one corner in ngspice, with its waveforms plotted |
-| `make unit` | Tests of the measurement code, the trim search and the wire-load step |
-| `make test` | Build, unit tests, `signoff run` on every configuration in signoff/, then signoff/pending |
-| `make dtest`, `make trim`, `make model`, `make layout` | Not built yet: each stops with a message, and each is listed in signoff/pending |
+| `make crossings` | The short block benches once at each crossing of the specification's ranges (see [Crossings](doc/crossings.md)); CI does not run it |
+| `make unit` | Tests of the measurement code, the trim search, the netlist steps and the deck helpers |
+| `make test` | Build, unit tests, `signoff run` on both configurations at the same time, then signoff/pending |
+| `make dtest`, `make trim`, `make model` | Not built yet: each stops with a message, and each is listed in signoff/pending |
 
 ## Simulation conventions
 
-Schematics are simulated from build/wired/, where scripts/wire.tcl adds an estimated grounded capacitor to every signal net (1 fF plus 0.5 fF a pin inside blocks, 10 fF plus 0.5 fF a pin between blocks). The kit's sg13_hv subcircuits compute junction areas from the widths.
+Integrator 1 is drawn, and every row of both configurations simulates its extraction (capacitance only, one device per gate finger). The other blocks are schematics from build/wired/, where scripts/wire.tcl adds an estimated grounded capacitor to every signal net (1 fF plus 0.5 fF a pin inside blocks, 10 fF plus 0.5 fF a pin between blocks). The kit's sg13_hv subcircuits compute junction areas from the widths.
 
-Benches drive INP and INN through 500 ohm each, VREF and VREFT through 10 ohm each from one 1 V source with 100 nF at each pin, CLK and the logic pins through 50 ohm with 1 ns edges, and the supplies through 1 ohm.
+Benches drive INP and INN through 500 ohm each, VREF and VREFT through 10 ohm each from one 1 V source with 100 nF at each pin, CLK and the logic pins through 50 ohm with 1 ns edges, and the supplies through 1 ohm. The whole-circuit benches also decouple each supply pin with 100 nF, as the board does.
 
-The whole circuit's operating point never converges with ngspice here (capacitor-only summing nodes and latches), so the whole-circuit benches start with `uic` and ramp the supplies over the first microsecond. Their first 16 clocks therefore include the power-up, and the 256 clocks after them fill one sinc2 window. They run at reltol 5e-4, because the default 1e-3 stalls with "timestep too small" on clock edges (design note "Whole-circuit run time and stalled transients"); a conversion run that still stalls is run again at 2e-4 and says so in its log. ngspice would lower trtol from 7 to 1 for the whole test-mode deck because of its XSPICE devices; the deck keeps 7.
+The ota1 bench opens integrator 1's loops on the extracted netlist itself. It moves the gates of the input pair off SUMP and SUMN and the gates of the CMFB sinks off CMFB onto its own probe nets, and it stops unless the moved gate widths equal the schematic's pair and sinks exactly. The settle deck includes the netlists of the blocks around integrator 1 itself, so one deck serves both configurations.
 
-bench/comparator.sp checks the comparator alone (resolution time, and decisions at ±0.5 mV and ±1 mV at common modes of 1.2 V and 2.1 V). It is a design check that no row names, so it is not in the sign-off configuration and CI does not run it.
+The whole circuit's operating point never converges with ngspice here (capacitor-only summing nodes and latches), so the whole-circuit benches start with `uic` and ramp the supplies over the first microsecond. Their first 16 clocks therefore include the power-up, and the 256 clocks after them fill one sinc2 window. They merge the extracted integrator's parallel fingers back into instances with `m` (these records draw no mismatch), and they run with gear integration and the KLU solver at reltol 5e-4, because the default 1e-3 stalls with "timestep too small" on clock edges (design note "Whole-circuit run time and stalled transients"). A conversion run that still stalls is run again with the sparse solver and says so in its log. ngspice would lower trtol from 7 to 1 for the whole test-mode deck because of its XSPICE devices; the deck keeps 7.
+
+bench/comparator.sp checks the comparator alone (resolution time, and decisions at ±0.5 mV and ±1 mV at VCMO and 0.45 V on either side of it). It is a design check that no row names, so it is not in the sign-off configuration and CI does not run it; `make crossings` runs it.
 
 The trim search runs on transistors. Integrator 1 runs with the real clock generator, bias and level shifters, its input shorted through the bench's source impedance, and its DAC bit alternating each clock. Each mismatch sample powers up once, and every trim code is then measured on the running transient over four clocks, so the sample's mismatch holds for every code. The model's cocotb tester, which will take this search over, is not built yet.
 
 ## Run time
 
-All figures in this section are schematic runs with estimated wire loads. One clock of the whole modulator costs about 11 s of CPU at tt with gear integration at reltol 5e-4; the first assembled deck took 25 s. In the CI run (commit 86c37de) each conversion record of 16 + 256 clocks took about 50 CPU-minutes (4,650 to 4,770 s of wall time while sharing the cores). The test-mode record took just under an hour of CPU in `signoff sim` of testmode at tt. The device models dominate: each sg13_hv device brings seven inner nodes, and in an ngspice profile of six clocks of the conversion deck at tt, 80 % of the time went into evaluating them. Faster solver settings stall (design note "Whole-circuit run time and stalled transients").
+One clock of the whole modulator costs about 9 to 11 s of CPU with the extracted integrator 1, its fingers merged and the KLU solver. The slot trial below measured 9.1 to 9.4 s for the conversion deck and 10.6 to 10.8 s for the test-mode deck, after the power-up. Each conversion record of 16 + 256 clocks therefore costs about 45 CPU-minutes and the test-mode record a little more. The device models dominate: each sg13_hv device brings seven inner nodes, and in an ngspice profile of the conversion deck 80 % of the time went into evaluating them (design note "Whole-circuit run time and stalled transients"). Without the merging step the extracted integrator costs about 1.6 times as much (design note "CI time-out with the extracted integrator in the test-mode record").
 
-The ten whole-circuit records outnumber the eight cores, and signoff starts its runs in the order of the specification's rows. `make test` therefore gives signoff four slots a core, so all 28 runs start at once and the kernel shares the cores; the long records then end together rather than in a second wave.
+signoff starts its runs in the order of the specification's rows, and the ten whole-circuit records outnumber the eight cores, so `make test` gives signoff four slots a core and both configurations run at the same time. The choice comes from a slot trial (`tclsh scripts/slot_trial.tcl`) of the decks that `signoff sim` wrote for the conversion bench at tt, ss_cold and ff_hot (0.6 V) and for the test-mode bench at tt, cut to their power-up and 12 clocks, run side by side on 2026-12-21 while about three other ngspice runs shared the machine:
 
-CI wall time: 5,133 s (86 minutes) for the whole `.ci/run` on a clean clone of commit 86c37de on eight cores, of which 5,114 s were the specification's rows, 17 s the planted fault and the rest the build and unit tests. One other ngspice run (the same test-mode record, run on its own to get its figure early) shared the machine for the first 75 minutes. The second run, of commit 1e4208f with nothing else on the machine, took 4,794 s (80 minutes), with conversion records of 4,195 to 4,303 s. CI runs well past its 30-minute aim; nothing that a row needs was shortened, since the 256 clocks fill the one sinc2 window that each conversion figure needs, and the 16 warm-up clocks cover the power-up.
+| Slots a core | Runs at once | Wall time | CPU a clock after the power-up | Clocks a second over the machine |
+|---|---|---|---|---|
+| one | 8 | 411 s | 11.0 s (10.5 to 11.7) | 0.23 |
+| four | 32 | 1,306 s | 9.6 s (9.1 to 10.8) | 0.29 |
+
+Four slots a core cost no more CPU a clock than one, and the machine got through about a quarter more clocks a second, because no core waited for the last run of a wave.
+
+@@CITIME@@
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | netlist/ | One block a file, and the top level |
+| layout/ | integ1.py, the KLayout Python script that draws integrator 1 |
 | bench/ | ngspice decks, and the Tcl command benches for conversion and trim |
 | rtl/ | stimgen.sv |
-| scripts/ | Wire-load step, measurement procedures (decimation, sine fit, offset from drift, power), deck helpers, trim search, plot |
-| signoff/ | The locked limits (copied unchanged), the configuration and the pending list |
+| scripts/ | Wire-load and finger-merging steps, measurement procedures (decimation, sine fit, offset from drift, power), deck helpers, trim search, plots, crossings and the slot trial |
+| signoff/ | The locked limits (copied unchanged), the configurations of the whole macro (models) and of integrator 1 (analog), and the pending list |
 | tests/ | Unit tests, tests/cases/ (inputs written here), tests/faults/ (planted-fault patches) |
-| doc/ | Design-review record and design notes |
+| doc/ | Design-review record, crossings page, design notes and the plots of this page |

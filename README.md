@@ -55,11 +55,17 @@ Every figure below comes from the schematics with estimated wire loads (build/wi
 | sndr, test_mode_gap, model_agreement | | not built | | model | pending |
 | stimgen bench and flow rows | | not built | | | pending |
 
-![Integrator 1 output and bitstream](doc/modulator_tt_0v6.png)
+![Integrator 1 output and bitstream](doc/modulator_tt.png)
 
-The figure shows integrator 1's differential output and the bitstream BS over the whole conversion record at tt with a 0.6 V input, from the clean-clone CI run of the first commit (schematic; the circuits have not changed since). The bitstream is high for about 80 % of the clocks, as (1 + 0.6)/2 predicts, and the first microsecond is the supply ramp. `make sim` draws the same plot for any corner.
+The figure shows integrator 1's differential output and the bitstream BS over the whole conversion record at tt with a 0.05 V input, drawn by `make sim` on a fresh clone of commit 5dff410 with an empty HOME on 2026-12-21 (extracted integrator 1, the other blocks schematic). That run printed dc_error_mv = 0.659 and power_mw = 1.208. The first microsecond is the supply ramp. `make sim` draws the same plot for any corner.
 
-OTA1's gain falls from 65.4 dB at the balanced point to 61.7 dB with the outputs 0.8 V off VCMO at ss_cold (ota1 bench, gain_swing_db). The model must follow that curve when it is built.
+OTA1's gain falls from 73.5 dB at the balanced point to 69.8 dB with the outputs 0.8 V off VCMO at tt, and to 67.3 dB at ff_hot and 3.0 V (ota1 bench on the extracted integrator, gain_0_db and gain_08_db). The model must follow that curve when it is built.
+
+## Integrator 1 layout
+
+![Integrator 1 layout](doc/integ1_layout.png)
+
+layout/integ1.py draws integrator 1 from the kit's PCells, one call a device, and `make layout` writes build/layout/integ1.gds and the picture above. OTA1's input pair is a common-centroid array with dummies, the four sampling-capacitor halves (A and B of both sides) sit in a common-centroid array with a dummy ring, every trim unit is placed on its own, and the rsil divider is ten matched segments. Every port is labelled on metal in the top cell, and so are the summing nodes, the outputs and CMFB. signoff/integ1.toml (kind analog) checks it: DRC clean, LVS matched, capacitance extracted, and the settling row simulated on the extraction. The cell measures 279.2 by 327.1 um (91,329 um2). The planted layout fault (tests/faults/integ1_drain_via.patch, a drain bar that reaches only the first finger of each multi-finger device) fails LVS.
 
 ## Setting up
 
@@ -123,7 +129,7 @@ signoff starts its runs in the order of the specification's rows, and the ten wh
 
 Four slots a core cost no more CPU a clock than one, and the machine got through about a quarter more clocks a second, because no core waited for the last run of a wave.
 
-@@CITIME@@
+CI wall time: to be measured on a clean clone of this commit.
 
 ## Repository
 

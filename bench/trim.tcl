@@ -5,6 +5,7 @@ set root [pwd]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts deck.tcl]
 source [file join $root scripts trim_search.tcl]
+source [file join $root scripts netlist.tcl]
 
 # Wait 30 clocks after the supply ramp, at every power-up. VCMO and the
 # output common mode come down from VDDA over about 30 clocks, and the drawn
@@ -136,8 +137,15 @@ if {[catch {
     set y_delay [expr {$deck::first_edge + $period / 4}]
     puts "trim: integrator 1 with its input shorted, sample [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : {none}}] at $env(SIGNOFF_CORNER)"
 
+    # merge the extracted fingers, one mismatch draw a device as on the schematic
+    # The kit scales each threshold and mobility draw with the device area,
+    # so the merged instance takes the spread of the schematic's device.
+    set merged [file join $folder cells_merged.sp]
+    lassign [netlist::merged_copy $header $netlist $merged one_draw] before after
+    puts "trim: $before MOS instances merged into $after"
+
     # write the deck
-    set text "* trim search\n.include \"$header\"\n.include \"$netlist\"\n"
+    set text "* trim search\n.include \"$header\"\n.include \"$merged\"\n"
     append text [deck::sources]
     append text "
 * input shorted through 500 ohm a side at 0.5 V

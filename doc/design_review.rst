@@ -296,6 +296,10 @@ Review of the plan for the drawn core
      - high
      - Whole-circuit benches that draw no mismatch merge parallel fingers
        with equal terminals and size back into one instance with ``m``
-       (netlist::merged_copy, tested in tests/test_netlist.tcl). Both
-       configurations run at the same time.
+       (netlist::merged_copy, tested in tests/test_netlist.tcl). The trim
+       bench merges too, with one mismatch draw a device as on the
+       schematic, because unmerged its six samples alone cost about 250
+       CPU-minutes. Both configurations run at the same time, with four
+       slots a core from a slot trial. A whole CI run still needs about
+       100 minutes on eight cores, and none has ended yet (signoff/pending).
      - CI wall time and one clock's CPU time in the README

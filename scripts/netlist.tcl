@@ -205,14 +205,18 @@ proc netlist::gate_width {text subckt nets} {
 
 # Refuses a run whose model header draws mismatch, where merged copies would
 # share one draw. Returns the device counts before and after.
-proc netlist::merged_copy {header source target} {
+# With mismatch "one_draw", a header that draws mismatch is accepted: the
+# kit scales each MOS threshold and mobility draw with 1/sqrt(m*w*l), so a
+# merged device takes the spread of the schematic's single instance.
+proc netlist::merged_copy {header source target {mismatch refuse}} {
     foreach path [list $header $source] {
         if {![file readable $path]} { error "netlist: cannot read $path" }
     }
+    if {$mismatch ni {refuse one_draw}} { error "netlist: mismatch must be refuse or one_draw, not $mismatch" }
     set handle [open $header]
     set models [read $handle]
     close $handle
-    if {[regexp -nocase -line {^\s*\.lib\s.*\s\S*(mismatch|stat|_mc)\S*\s*$} $models]} {
+    if {$mismatch eq "refuse" && [regexp -nocase -line {^\s*\.lib\s.*\s\S*(mismatch|stat|_mc)\S*\s*$} $models]} {
         error "netlist: $header draws mismatch, so fingers must stay apart"
     }
     set handle [open $source]

@@ -122,6 +122,14 @@ harness::case "a run with mismatch is never merged" {
     harness::fails { netlist::merged_copy [file join $here cases header_mismatch.sp] [file join $here cases fingers.sp] $target } "*draws mismatch*"
 }
 
+harness::case "a run with mismatch merges only when one draw a device is asked for" {
+    set target [file join $here .. build tests merged_mismatch.sp]
+    lassign [netlist::merged_copy [file join $here cases header_mismatch.sp] [file join $here cases fingers.sp] $target one_draw] before after
+    harness::near $before 9 0
+    harness::near $after 4 0
+    harness::fails { netlist::merged_copy [file join $here cases header_mismatch.sp] [file join $here cases fingers.sp] $target maybe } "*refuse or one_draw*"
+}
+
 harness::case "a missing cell netlist fails" {
     set target [file join $here .. build tests merged.sp]
     harness::fails { netlist::merged_copy [file join $here cases header_plain.sp] [file join $here cases absent.sp] $target } "*cannot read*"

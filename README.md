@@ -32,28 +32,35 @@ INP, INN --> [integ1] ------> [integ2] ------> [comparator] --Y--> [leveldown] -
 
 ## Results
 
-Every figure below comes from the schematics with estimated wire loads (build/wired/), all simulated on 2026-12-20 and 2026-12-21. Rows that the specification judges on an extracted layout are held to the schematic until integrator 1 is drawn. "CI run" is `.ci/run` on a clean clone of commit 86c37de with an empty HOME, which ended with SIGNOFF OPEN (everything that failed is on the pending list) after 5,133 s. A second clean-clone `.ci/run`, of commit 1e4208f (comments and docs changed since 86c37de), printed the same figures for every row and ended with SIGNOFF OPEN and exit code 0 after 4,794 s. The other runs are `signoff sim` of the named bench on the netlists as committed.
+Integrator 1 is drawn, and every row simulates its extraction (capacitance only) with the other blocks as schematics with estimated wire loads (build/wired/). "Extracted" in the table means a bench that contains integrator 1; benches without it are marked "schematic". All runs were made on 2026-12-21:
+
+- "Stopped CI run" is `.ci/run` on a clean clone of commit 1859ffc with an empty HOME. The analog configuration of integrator 1 ended with SIGNOFF PASS. The run was stopped after 2,910 s, before the whole-circuit records, the trim samples and the ota1 bench had ended, because it was on course to take about two hours (section "Run time"). Its block benches had ended, and their figures are quoted.
+- The other runs are `signoff sim` of the named bench on the committed netlists and the drawn integrator, with the corner and point given.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| ota1_gain | at least 60 dB | 65.2 dB (70.0 at ff_hot) | ss_cold | schematic | CI run, three corners |
-| ota1_phase_margin | at least 60 deg | 85.7 deg | ff_hot | schematic | CI run |
-| ota1_cm_phase_margin | at least 60 deg | 86.1 deg | ss_cold | schematic | CI run |
-| ota2_phase_margin | at least 60 deg | 83.3 deg (tt), 83.8 deg (ss_cold), no figure at ff_hot | tt, ss_cold | schematic | `signoff sim` of ota2; in the CI run ff_hot again printed no figure; pending |
-| ota2_cm_phase_margin | at least 60 deg | 71.0 deg (tt), 70.3 deg (ss_cold), no figure at ff_hot | tt, ss_cold | schematic | same; pending |
-| settling | at most 150 ns | 54.2 ns | ss_cold | schematic | CI run |
-| bias_startup | at most 10 us | 0.35 us | ff_hot (worst) | schematic | CI run, three corners |
-| trim_range_up | at least 15 mV | 15.41 to 15.49 mV | tt, six samples | schematic | CI run |
-| trim_range_down | at least 15 mV | 15.42 to 15.47 mV | tt, six samples | schematic | CI run |
-| trim_residual | at most 1 mV | 0.05 to 0.19 mV | tt, six samples | schematic | CI run |
-| trim_drift (stretch) | at most 1 mV | 0.11 to 0.56 mV on samples 2 to 4; not measured on samples 1, 5 and 6, whose -40 C power-up stalled | tt | schematic | CI run |
-| levelup_low_vddd (own) | 0 failures | 0 | ss_cold, VDDA 3.6 V, VDDD 1.08 V | schematic | CI run |
-| clock_low_vddd (own) | at least 4 ns | 6.3 ns | ss_cold, VDDA 3.6 V, VDDD 1.08 V | schematic | CI run |
-| conversion | at most 3 mV | 0.073 mV (tt), 0.147 mV (ss_cold), 0.049 mV (ff_hot) | worst of -0.7, 0.05 and 0.6 V at each corner | schematic | CI run |
-| power | at most 1.6 mW | 1.20 mW (1.15 mW from VDDA, 0.05 mW from the references) | tt | schematic | CI run |
-| test_mode_tone | at most 0.1 dB | 0.044 dB | tt | schematic | CI run, and the same figure from `signoff sim` of testmode |
+| ota1_gain | at least 60 dB | 72.6 dB (73.2 at tt, 74.2 at ff_hot) | ss_cold | extracted | `signoff sim` of ota1 at each corner |
+| ota1_phase_margin | at least 60 deg | 78.8 deg (79.3 at tt, 79.9 at ss_cold) | ff_hot | extracted | same |
+| ota1_cm_phase_margin | at least 60 deg | 88.8 deg (89.3 at tt, 89.8 at ff_hot) | ss_cold | extracted | same |
+| ota1_gain_swing (own) | at least 60 dB | 69.7 dB (69.8 at tt, 69.9 at ss_cold) | ff_hot | extracted | same |
+| ota1_gain_swing_low_supply (own) | at least 60 dB | 67.3 dB | ff_hot, 3.0 V | extracted | `signoff sim` of ota1 at ff_hot with vdd 3.0 |
+| ota2_phase_margin | at least 60 deg | 82.8 deg (83.3 at tt, 83.7 at ss_cold) | ff_hot | schematic | stopped CI run |
+| ota2_cm_phase_margin | at least 60 deg | 70.3 deg (71.0 at tt, 71.6 at ff_hot) | ss_cold | schematic | stopped CI run |
+| ota2_gain_swing (own) | at least 40 dB | 59.5 dB (62.2 at tt, 62.8 at ff_hot) | ss_cold | schematic | stopped CI run |
+| ota2_gain_swing_low_supply (own) | at least 40 dB | 51.7 dB | ff_hot, 3.0 V | schematic | stopped CI run |
+| settling | at most 150 ns | 49.7 ns | ss_cold | extracted | stopped CI run, both configurations |
+| bias_startup | at most 10 us | 0.35 us (0.24 at tt, 0.32 at ss_cold) | ff_hot | schematic | stopped CI run |
+| levelup_low_vddd (own) | 0 failures | 0 | ss_cold, VDDA 3.6 V, VDDD 1.08 V | schematic | stopped CI run |
+| clock_low_vddd (own) | at least 4 ns | 6.2 ns | ss_cold, VDDA 3.6 V, VDDD 1.08 V | schematic | stopped CI run |
+| test_path (own) | at most 2 % | 0.77 % (tt), 0.61 % (ff_hot); ss_cold had not ended | tt, ff_hot | extracted | stopped CI run |
+| conversion | at most 3 mV | 0.59 mV (tt, 0.6 V), 0.66 mV (tt, 0.05 V), 0.42 mV (ss_cold, -0.7 V), 1.15 mV (ff_hot, 0.05 V) | four of the nine points | extracted | `signoff sim` of modulator at each point (tt at 0.05 V from `make sim`) |
+| power | at most 1.6 mW | 1.21 mW (1.16 mW from VDDA, 0.05 mW from the references) | tt, 0.05 and 0.6 V | extracted | same |
+| test_mode_tone | at most 0.1 dB | 0.043 dB | tt | extracted | `signoff sim` of testmode |
+| trim_range_up, trim_range_down, trim_residual, trim_drift (stretch) | at least 15 mV, at least 15 mV, at most 1 mV, at most 1 mV | reach up 17.17 to 17.25 mV, reach down 16.77 to 16.86 mV, residual 0.01 to 0.28 mV, drift 0.09 to 0.30 mV, every sample measured | tt, six samples | extracted | `signoff sim` of trim |
 | sndr, test_mode_gap, model_agreement | | not built | | model | pending |
 | stimgen bench and flow rows | | not built | | | pending |
+
+The conversion row has figures at four of its nine points here: the other five, and the test-path figure at ss_cold, come only from a whole CI run, and none has run to its end with the drawn integrator (signoff/pending). On the schematic all nine points met the row, with 0.15 mV at most (clean-clone CI run of commit 86c37de).
 
 ![Integrator 1 output and bitstream](doc/modulator_tt.png)
 
@@ -110,11 +117,11 @@ Benches drive INP and INN through 500 ohm each, VREF and VREFT through 10 ohm ea
 
 The ota1 bench opens integrator 1's loops on the extracted netlist itself. It moves the gates of the input pair off SUMP and SUMN and the gates of the CMFB sinks off CMFB onto its own probe nets, and it stops unless the moved gate widths equal the schematic's pair and sinks exactly. The settle deck includes the netlists of the blocks around integrator 1 itself, so one deck serves both configurations.
 
-The whole circuit's operating point never converges with ngspice here (capacitor-only summing nodes and latches), so the whole-circuit benches start with `uic` and ramp the supplies over the first microsecond. Their first 16 clocks therefore include the power-up, and the 256 clocks after them fill one sinc2 window. They merge the extracted integrator's parallel fingers back into instances with `m` (these records draw no mismatch), and they run with gear integration and the KLU solver at reltol 5e-4, because the default 1e-3 stalls with "timestep too small" on clock edges (design note "Whole-circuit run time and stalled transients"). A conversion run that still stalls is run again with the sparse solver and says so in its log. ngspice would lower trtol from 7 to 1 for the whole test-mode deck because of its XSPICE devices; the deck keeps 7.
+The whole circuit's operating point never converges with ngspice here (capacitor-only summing nodes and latches), so the whole-circuit benches start with `uic` and ramp the supplies over the first microsecond. Their first 16 clocks therefore include the power-up, and the 256 clocks after them fill one sinc2 window. They merge the extracted integrator's parallel fingers back into instances with `m`, and they run with gear integration and the KLU solver at reltol 5e-4, because the default 1e-3 stalls with "timestep too small" on clock edges (design note "Whole-circuit run time and stalled transients"). A conversion run that still stalls is run again with the sparse solver and says so in its log. ngspice would lower trtol from 7 to 1 for the whole test-mode deck because of its XSPICE devices; the deck keeps 7.
 
 bench/comparator.sp checks the comparator alone (resolution time, and decisions at ±0.5 mV and ±1 mV at VCMO and 0.45 V on either side of it). It is a design check that no row names, so it is not in the sign-off configuration and CI does not run it; `make crossings` runs it.
 
-The trim search runs on transistors. Integrator 1 runs with the real clock generator, bias and level shifters, its input shorted through the bench's source impedance, and its DAC bit alternating each clock. Each mismatch sample powers up once, and every trim code is then measured on the running transient over four clocks, so the sample's mismatch holds for every code. The model's cocotb tester, which will take this search over, is not built yet.
+The trim search runs on transistors. Its bench merges the extracted fingers as well, although it draws mismatch: the kit scales each device's threshold and mobility draw with 1/sqrt(m w l), so a merged device of N fingers (m = N) takes the same spread as the schematic's single instance of N fingers, and its length draw is the schematic's too. Its width draw (3 nm) applies to one finger's width rather than the whole device's, at most 0.04 % of a finger here. The unmerged extraction gives every finger its own draw, with the same spread in threshold over the whole device. Integrator 1 runs with the real clock generator, bias and level shifters, its input shorted through the bench's source impedance, and its DAC bit alternating each clock. Each mismatch sample powers up once, and every trim code is then measured on the running transient over four clocks, so the sample's mismatch holds for every code. The model's cocotb tester, which will take this search over, is not built yet.
 
 ## Run time
 
@@ -129,7 +136,9 @@ signoff starts its runs in the order of the specification's rows, and the ten wh
 
 Four slots a core cost no more CPU a clock than one, and the machine got through about a quarter more clocks a second, because no core waited for the last run of a wave.
 
-CI wall time: to be measured on a clean clone of this commit.
+No whole CI run with the drawn integrator has ended yet, so there is no CI wall time to record for it. The first, of commit 5dff410, met CI's two-hour limit (design note "CI time-out with the extracted integrator in the test-mode record"). The second ran `.ci/run` on a clean clone of commit 1859ffc with an empty HOME on eight cores and was stopped after 2,910 s. By then the analog configuration of integrator 1 had ended with SIGNOFF PASS, every block bench of the macro had ended, and each of the 20 long runs still going (nine conversion records, the test-mode record, six trim samples and four ota1 runs) had used about 11.5 CPU-minutes, about a quarter of a core each, while one other ngspice run shared the machine. A conversion record had then done 48 of its 272 clocks. At those rates the run was on course for about two hours, set by the trim samples on the extracted integrator (42 CPU-minutes each with one device a finger) on top of the records.
+
+The trim bench now merges the extracted fingers too, one mismatch draw a device (section "Simulation conventions"). With it a whole CI run needs about 800 CPU-minutes: ten whole-circuit records of about 45 each, six trim samples of about 34 (2,022 to 2,058 s in `signoff sim` of trim) each, the ota1 bench at 10 to 19 a corner, and about 60 for the rest. That is about 100 minutes on eight cores, above the 90 minutes that CI should take, and the miss is listed in signoff/pending. One clock of the conversion record costs 9.1 to 9.4 s of CPU (slot trial above, on the decks of the benches as committed in 419ba96).
 
 ## Repository
 

@@ -5,3 +5,9 @@ The first CI run with integrator 1 drawn (commit 5dff410) did not end within CI'
 In that commit the conversion records merged the extracted integrator's parallel fingers and used the KLU solver, but the test-mode bench was still a plain deck. signoff handed it the extracted netlist as it stands, with one device per gate finger (250 PSP instances in integrator 1 against 116) and 2,227 coupling capacitors, solved with the sparse solver. On a 24-clock copy of the conversion deck at tt (ngspice 45, 2026-12-21, with four to six other runs on the eight cores) the unmerged extraction took 374 s of CPU for the 19 clocks after the power-up, and the merged one with KLU 233 s. The test-mode record had already been the longest run of the schematic CI (about 85 minutes of wall time while sharing the cores), so at about 1.6 times that cost it alone would have needed more than two hours. No run was made to confirm the exact figure, because it would have cost another whole CI run.
 
 The test-mode bench is now a command bench (bench/testmode.tcl) that merges the fingers with the same tested step as the conversion bench, uses KLU, and keeps the circuit of bench/testmode.sp. A 24-clock copy of it ran at 10.6 to 10.8 s of CPU a clock in the slot trial (README, section "Run time"), against 9.1 to 9.4 s for the conversion deck.
+
+## Second run: the trim samples
+
+With the test-mode record merged, a clean-clone CI run of commit 1859ffc was stopped by hand after 2,910 s, when it was on course for about two hours (README, section "Run time"). The trim bench had taken the extracted integrator unmerged, because merging was kept to runs that draw no mismatch, and its warm-up had grown to 30 clocks at each of its three power-ups (design note "Trim search on the extracted integrator: common-mode settling after power-up"). One sample then cost 2,530 to 2,540 s of CPU for its 145 clocks (`signoff sim` of trim at tt, extracted, samples 2 and 3), about as much as a conversion record, and the six samples added about 250 CPU-minutes to the run.
+
+The kit draws each MOS threshold and mobility shift with a spread of 1/sqrt(m w l), and the length and width shifts once an instance. A merged device of N fingers (m = N) therefore takes the same threshold, mobility and length spread as the schematic's single instance, on which the trim rows were first met. The trim bench now merges the fingers with that one draw a device (netlist::merged_copy with one_draw, tested in tests/test_netlist.tcl), and every other step that merges still refuses a run that draws mismatch.

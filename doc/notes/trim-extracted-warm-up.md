@@ -1,10 +1,10 @@
-# Trim search on the extracted integrator: common-mode settling after power-up
+# Trim search and common-mode settling on the extracted integrator
 
 With the extracted integrator 1, the first trim runs gave a reach that depended on the order of the codes. In `signoff sim` of trim at tt without mismatch (extracted, 2026-12-21), code 0 read -1.99 mV at the start of the search, code +31 read 16.97 mV and code -31 read -16.44 mV, so the reach came out 18.96 mV up and 14.45 mV down. Code 1 read 1.32 mV at the end of the same search, far above code 0, and the drift came out 3.1 mV.
 
 ## Cause
 
-After the supply ramp, the output common mode of integrator 1 sits at VDDA for the first clocks, and every clock the CMFB refresh capacitors carry charge from it into VCMO. VCMO comes from the bias block's 250 kohm divider with 4.8 pF of decoupling, so it is pumped up to about 2.0 V and then takes about 30 clocks to come down to 1.61 V. The output common mode follows it down. The CMFB control node itself settles within 10 clocks (0.792 V from clock 10 on). The schematic shows the same common-mode path, but its offset stays within 0.02 mV from clock 10 on. The drawn integrator turns the falling common mode into offset, about 2.7 mV over the 0.37 V fall between clocks 12 and 30, so a warm-up of 12 clocks measured code 0 while it was still moving.
+After the supply ramp, the output common modes of both integrators sit at VDDA for the first clocks, and every clock their CMFB refresh capacitors carry charge from the outputs into VCMO. VCMO comes from the bias block's 250 kohm divider with 4.8 pF of decoupling, so it is pumped up to about 2.0 V and then takes about 30 clocks to come down to 1.61 V. The output common mode follows it down. The CMFB control node itself settles within 10 clocks (0.792 V from clock 10 on). The schematic shows the same common-mode path, but its offset stays between -0.02 and 0.02 mV from clock 12 on. The drawn integrator turns the falling common mode into offset, about 2.7 mV over the 0.37 V fall between clocks 12 and 30, so a warm-up of 12 clocks measured code 0 while it was still moving.
 
 The figures below come from scratch runs of a deck written from the trim bench that holds code 0 from power-up for 100 clocks (60 at -40 C and 105 C) at tt without mismatch, on 2026-12-21. The offset is taken over the four clocks that start at the given clock, as the bench takes it.
 
@@ -27,9 +27,30 @@ A production tester must also wait about 30 clocks (12 us) after power-up before
 
 ## Results
 
-`signoff sim signoff/kowsig.toml trim --corner tt` with the changed bench, six mismatch samples, extracted integrator 1, 2026-12-21.
+The figures below come from `signoff sim signoff/kowsig.toml trim --corner tt` with the changed bench on the extracted integrator 1, on 2026-12-21. Samples 2 to 6 come from one run. Sample 1 comes from a second run, because its first power-up stalled with "timestep too small" in the first run, at both tolerances of that bench, within 40 s of its start. The same sample ran through in the second run and the stall was not reproduced. The bench now tightens the ramp to reltol 2e-5 when it retries, as the drift power-ups already did. The schematic figures are those of the trim bench with the 12-clock warm-up (design note "Trim drift and the cold power-up").
+
+| Sample | Found code | Reach up (mV) | Reach down (mV) | Residual (mV) | Drift (mV) | Code 0 change over the search (mV) | CPU (s) | Schematic reach up, down, residual, drift (mV) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | -3 | 17.189 | 16.843 | 0.198 | 0.075 | 0.047 | 2598 | 15.547, 15.546, 0.093, 0.307 |
+| 2 | -2 | 17.234 | 16.851 | 0.028 | 0.146 | 0.043 | 2530 | 15.476, 15.481, 0.219, 0.036 |
+| 3 | -3 | 17.194 | 16.772 | 0.178 | 0.111 | 0.052 | 2540 | 15.466, 15.438, 0.230, 0.673 |
+| 4 | -2 | 17.313 | 16.926 | 0.300 | 0.117 | 0.061 | 3199 | 15.425, 15.500, 0.132, 0.529 |
+| 5 | 1 | 17.215 | 16.795 | 0.217 | 0.103 | 0.052 | 3092 | 15.501, 15.528, 0.209, 0.477 |
+| 6 | -1 | 17.223 | 16.811 | 0.101 | 0.081 | 0.053 | 2722 | 15.564, 15.592, 0.059, 0.562 |
+
+Every row is met on every sample. A sample now runs about 145 clocks (42 to 53 CPU-minutes on a shared machine), where the bench with the 12-clock warm-up ran about 86.
+
+Code 0 still rises by 0.04 to 0.06 mV over the search, the rest of the settling seen in the table above. The drawn trim steps are larger than the schematic's, about 0.555 mV a step up and 0.543 mV down against 0.5 mV, so the reach is 17.2 mV up and 16.8 mV down. The two arrays differ by about 2.4 %, which no settling explains, because code 0 holds through the search. The residual is still at most 0.30 mV.
+
+With the fingers merged, one mismatch draw a device (design note "CI time-out with the extracted integrator in the test-mode record"), all six samples met every trim row in `signoff sim signoff/kowsig.toml trim --corner tt` on the same day (extracted). The draws differ from the unmerged runs above, so the samples' offsets differ too.
 
 | Sample | Found code | Reach up (mV) | Reach down (mV) | Residual (mV) | Drift (mV) | Code 0 change over the search (mV) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| 2 | -2 | 17.234 | 16.851 | 0.028 | 0.146 | 0.043 | 2530 |
-| 3 | -3 | 17.194 | 16.772 | 0.178 | 0.111 | 0.052 | 2540 |
+| 1 | -3 | 17.251 | 16.845 | 0.184 | 0.109 | 0.049 | 2022 |
+| 2 | -1 | 17.248 | 16.839 | 0.130 | 0.122 | 0.051 | 2058 |
+| 3 | -2 | 17.237 | 16.833 | 0.199 | 0.299 | 0.057 | 2035 |
+| 4 | 3 | 17.199 | 16.857 | 0.043 | 0.293 | 0.048 | 2043 |
+| 5 | 0 | 17.173 | 16.774 | 0.014 | 0.088 | 0.070 | 2038 |
+| 6 | -5 | 17.223 | 16.831 | 0.276 | 0.210 | 0.034 | 2033 |
+
+The reach is about 11 % above the 15.5 mV of the plan on the drawn integrator, against 15.4 to 15.6 mV on the schematic, so one code moves the offset by about 0.55 mV and the residual can reach 0.28 mV.

@@ -27,7 +27,7 @@ A production tester must also wait about 30 clocks (12 us) after power-up before
 
 ## Results
 
-The figures below come from `signoff sim signoff/kowsig.toml trim --corner tt` with the changed bench on the extracted integrator 1, on 2026-12-21. Samples 2 to 6 come from one run. Sample 1 comes from a second run, because its first power-up stalled with "timestep too small" in the first run, at both tolerances of that bench, within 40 s of its start. The same sample ran through in the second run and the stall was not reproduced. The bench now tightens the ramp to reltol 2e-5 when it retries, as the drift power-ups already did. The bench took the KLU solver for its first attempt while these runs went on, so samples 2 and 3 ran with the sparse solver and samples 1 and 6 with KLU. Sample 2, run again with KLU, gave offsets within 0.011 mV of its sparse run. The schematic figures are those of the trim bench with the 12-clock warm-up (design note "Trim drift and the cold power-up").
+The figures below come from `signoff sim signoff/kowsig.toml trim --corner tt` with the changed bench on the extracted integrator 1, on 2026-12-21. Samples 2 to 6 come from one run. The bench took the KLU solver for its first attempt while these runs went on, so samples 2 and 3 ran with the sparse solver and samples 1 and 6 with KLU. In the first run, sample 1 stalled with "timestep too small" in its supply ramp at both attempts of the bench as it then was (sparse solver, ramp at reltol 1e-4), within 40 s of its start. The second run took KLU first and ran through, and a third run of the same bench gave the same figures for it. The sparse stall was not tried again. The bench now retries with the ramp at reltol 2e-5, as the drift power-ups already did. Sample 2, run again with KLU, gave offsets within 0.011 mV of its sparse run (17.224, 16.850, 0.022 and 0.152 mV, 2649 s of CPU). The schematic figures are those of the trim bench with the 12-clock warm-up (design note "Trim drift and the cold power-up").
 
 | Sample | Found code | Reach up (mV) | Reach down (mV) | Residual (mV) | Drift (mV) | Code 0 change over the search (mV) | CPU (s) | Schematic reach up, down, residual, drift (mV) |
 |---|---|---|---|---|---|---|---|---|

@@ -1,4 +1,6 @@
 Kowsig integrator 1 test path, charge of each stimulus half
+* bench/testpath.tcl runs this deck: it puts the models and the merged cells
+* in front, and runs the line "tran 10n 5.0u" with KLU in steps of four clocks.
 
 * supplies and references
 vdda supply 0 {vdd}
@@ -94,7 +96,6 @@ bt2cn t2cn xload.cmfb i=v(t2cn,xload.cmfb)*(time < 100n ? 5e-9 : 5e-13)
 
 .control
 save OUTP OUTN
-echo "progress: transient, 4 clocks to settle and 8 clocks measured"
 tran 10n 5.0u
 
 * integrator 1 held at the end of each PH1, clocks 4 to 12

@@ -52,7 +52,7 @@ Integrator 1 is drawn, and every row simulates its extraction (capacitance only)
 | bias_startup | at most 10 us | 0.35 us (0.24 at tt, 0.32 at ss_cold) | ff_hot | schematic | stopped CI run |
 | levelup_low_vddd (own) | 0 failures | 0 | ss_cold, VDDA 3.6 V, VDDD 1.08 V | schematic | stopped CI run |
 | clock_low_vddd (own) | at least 4 ns | 6.2 ns | ss_cold, VDDA 3.6 V, VDDD 1.08 V | schematic | stopped CI run |
-| test_path (own) | at most 2 % | 0.77 % (tt), 0.61 % (ff_hot); ss_cold had not ended | tt, ff_hot | extracted | stopped CI run |
+| test_path (own) | at most 2 % | 0.85 % (0.77 at tt, 0.61 at ff_hot) | ss_cold | extracted | `signoff sim` of testpath at each corner |
 | conversion | at most 3 mV | 0.59 mV (tt, 0.6 V), 0.66 mV (tt, 0.05 V), 0.42 mV (ss_cold, -0.7 V), 1.15 mV (ff_hot, 0.05 V) | four of the nine points | extracted | `signoff sim` of modulator at each point (tt at 0.05 V from `make sim`) |
 | power | at most 1.6 mW | 1.21 mW (1.16 mW from VDDA, 0.05 mW from the references) | tt, 0.05 and 0.6 V | extracted | same |
 | test_mode_tone | at most 0.1 dB | 0.043 dB | tt | extracted | `signoff sim` of testmode |
@@ -60,7 +60,7 @@ Integrator 1 is drawn, and every row simulates its extraction (capacitance only)
 | sndr, test_mode_gap, model_agreement | | not built | | model | pending |
 | stimgen bench and flow rows | | not built | | | pending |
 
-The conversion row has figures at four of its nine points here: the other five, and the test-path figure at ss_cold, come only from a whole CI run, and none has run to its end with the drawn integrator (signoff/pending). On the schematic all nine points met the row, with 0.15 mV at most (clean-clone CI run of commit 86c37de).
+The conversion row has figures at four of its nine points here: the other five come only from a whole CI run, and none has run to its end with the drawn integrator (signoff/pending). On the schematic all nine points met the row, with 0.15 mV at most (clean-clone CI run of commit 86c37de).
 
 ![Integrator 1 output and bitstream](doc/modulator_tt.png)
 
@@ -146,7 +146,7 @@ The trim bench now merges the extracted fingers too, one mismatch draw a device 
 |---|---|
 | netlist/ | One block a file, and the top level |
 | layout/ | integ1.py, the KLayout Python script that draws integrator 1 |
-| bench/ | ngspice decks, and the Tcl command benches for conversion and trim |
+| bench/ | ngspice decks, and the Tcl command benches for conversion, test mode, the test path, trim and OTA1 |
 | rtl/ | stimgen.sv |
 | scripts/ | Wire-load and finger-merging steps, measurement procedures (decimation, sine fit, offset from drift, power), deck helpers, trim search, plots, crossings and the slot trial |
 | signoff/ | The locked limits (copied unchanged), the configurations of the whole macro (models) and of integrator 1 (analog), and the pending list |

@@ -11,3 +11,9 @@ The test-mode bench is now a command bench (bench/testmode.tcl) that merges the 
 With the test-mode record merged, a clean-clone CI run of commit 1859ffc was stopped by hand after 2,910 s, when it was on course for about two hours (README, section "Run time"). The trim bench had taken the extracted integrator unmerged, because merging was kept to runs that draw no mismatch, and its warm-up had grown to 30 clocks at each of its three power-ups (design note "Trim search on the extracted integrator: common-mode settling after power-up"). One sample then cost 2,530 to 2,540 s of CPU for its 145 clocks (`signoff sim` of trim at tt, extracted, samples 2 and 3), about as much as a conversion record, and the six samples added about 250 CPU-minutes to the run.
 
 The kit draws each MOS threshold and mobility shift with a spread of 1/sqrt(m w l), and the length and width shifts once an instance. A merged device of N fingers (m = N) therefore takes the same threshold, mobility and length spread as the schematic's single instance, on which the trim rows were first met. The trim bench now merges the fingers with that one draw a device (netlist::merged_copy with one_draw, tested in tests/test_netlist.tcl), and every other step that merges still refuses a run that draws mismatch.
+
+## Third run: the test-path bench at ss_cold
+
+The clean-clone CI run of commit 71245db ended after 7,028 s with SIGNOFF FAIL. In its run folders (build/signoff/kowsig/spec/testpath/) the test-path bench, still a plain deck on the unmerged extraction with the sparse solver, had ended at tt and ff_hot after about 35 minutes of wall time each, while at ss_cold its log stopped after the operating point: the 13-clock transient had not ended when the bench's 45-minute limit stopped it. The row test_path therefore failed at ss_cold, and the planted fault testpath_half_b_on_sta could catch nothing, because the row failed without it too. The figures of that run's spec table were not read past its last lines, which is all that CI printed.
+
+The test-path bench is now a command bench (bench/testpath.tcl) around the same deck, bench/testpath.sp: it merges the fingers with the tested step of the other benches (the bench draws no mismatch, and the step refuses a header that does), puts KLU in front of the transient, retries with the sparse solver after a stall, and reports progress every four clocks. In `signoff sim signoff/kowsig.toml testpath` on 2026-12-21 (extracted integrator 1, 250 MOS instances merged into 116), ngspice took 149 s of wall time at ss_cold, with two other runs on the eight cores, and the bench read 0.851 %, tt 0.771 % and ff_hot 0.606 %, against 2 %.

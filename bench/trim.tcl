@@ -7,10 +7,11 @@ source [file join $root scripts deck.tcl]
 source [file join $root scripts trim_search.tcl]
 source [file join $root scripts netlist.tcl]
 
-# Wait 30 clocks after the supply ramp, at every power-up. VCMO and the
-# output common mode come down from VDDA over about 30 clocks, and the drawn
-# integrator turns that movement into up to 3 mV of offset.
-set warmup 30
+# Wait 24 clocks after the supply ramp, at every power-up. The output common
+# mode comes down from VDDA and the summing nodes' common mode recovers over
+# about 20 clocks, and the drawn integrator turns that movement into up to
+# 3 mV of offset.
+set warmup 24
 set steps 4
 set clocks_per_code [expr {$steps + 1}]
 

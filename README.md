@@ -121,7 +121,7 @@ The whole circuit's operating point never converges with ngspice here (capacitor
 
 bench/comparator.sp checks the comparator alone (resolution time, and decisions at ±0.5 mV and ±1 mV at VCMO and 0.45 V on either side of it). It is a design check that no row names, so it is not in the sign-off configuration and CI does not run it; `make crossings` runs it.
 
-The trim search runs on transistors. Its bench merges the extracted fingers as well, although it draws mismatch: the kit scales each device's threshold and mobility draw with 1/sqrt(m w l), so a merged device of N fingers (m = N) takes the same spread as the schematic's single instance of N fingers, and its length draw is the schematic's too. Its width draw (3 nm) applies to one finger's width rather than the whole device's, at most 0.04 % of a finger here. The unmerged extraction gives every finger its own draw, with the same spread in threshold over the whole device. Integrator 1 runs with the real clock generator, bias and level shifters, its input shorted through the bench's source impedance, and its DAC bit alternating each clock. Each mismatch sample powers up once, and every trim code is then measured on the running transient over four clocks, so the sample's mismatch holds for every code. Each power-up is followed by 30 clocks, because the output common mode settles with VCMO after the supply ramp, and the run fails if code 0 moves by more than 0.125 mV over the search. The model's cocotb tester, which will take this search over, is not built yet.
+The trim search runs on transistors. Its bench merges the extracted fingers as well, although it draws mismatch: the kit scales each device's threshold and mobility draw with 1/sqrt(m w l), so a merged device of N fingers (m = N) takes the same spread as the schematic's single instance of N fingers, and its length draw is the schematic's too. Its width draw (3 nm) applies to one finger's width rather than the whole device's, at most 0.04 % of a finger here. The unmerged extraction gives every finger its own draw, with the same spread in threshold over the whole device. Integrator 1 runs with the real clock generator, bias and level shifters, its input shorted through the bench's source impedance, and its DAC bit alternating each clock. Each mismatch sample powers up once, and every trim code is then measured on the running transient over four clocks, so the sample's mismatch holds for every code. Each power-up is followed by 24 clocks, because the output common modes and the summing nodes settle after the supply ramp, and the run fails if code 0 moves by more than 0.125 mV over the search. The model's cocotb tester, which will take this search over, is not built yet.
 
 ## Run time
 

@@ -59,3 +59,5 @@ These three benches were run with `signoff sim signoff/kowsig.toml BENCH` on 202
 | testpath half_error_pct | at most 2 % (own row) | 0.0096 | 0.316 | 1.094 |
 
 The test-path figure grows to 1.09 % at ff_cold, inside its 2 % limit. It falls to 0.035 % there when the stimulus edges come 39 ns after CLK rises instead of 5 ns, so the likely cause is the stimulus edge arriving while PH2E opens, 6.1 ns after CLK rises at that crossing.
+
+The bias block's VCMO divider was cut to a quarter of its resistance after these runs (design note "Trim search and common-mode settling on the extracted integrator", section "Faster VCMO"); VCMO moved from 1.6007 to 1.5999 V at tt. The crossing runs were not repeated with it.

@@ -8,7 +8,7 @@ The test-mode bench is now a command bench (bench/testmode.tcl) that merges the 
 
 ## Second run: the trim samples
 
-With the test-mode record merged, a clean-clone CI run of commit 1859ffc was stopped by hand after 2,910 s, when it was on course for about two hours (README, section "Run time"). The trim bench had taken the extracted integrator unmerged, because merging was kept to runs that draw no mismatch, and its warm-up had grown to 30 clocks at each of its three power-ups (design note "Trim search on the extracted integrator: common-mode settling after power-up"). One sample then cost 2,530 to 2,540 s of CPU for its 145 clocks (`signoff sim` of trim at tt, extracted, samples 2 and 3), about as much as a conversion record, and the six samples added about 250 CPU-minutes to the run.
+With the test-mode record merged, a clean-clone CI run of commit 1859ffc was stopped by hand after 2,910 s, when it was on course for about two hours (README, section "Run time"). The trim bench had taken the extracted integrator unmerged, because merging was kept to runs that draw no mismatch, and its warm-up had grown to 30 clocks at each of its three power-ups (design note "Trim search and common-mode settling on the extracted integrator"). One sample then cost 2,530 to 2,540 s of CPU for its 145 clocks (`signoff sim` of trim at tt, extracted, samples 2 and 3), about as much as a conversion record, and the six samples added about 250 CPU-minutes to the run.
 
 The kit draws each MOS threshold and mobility shift with a spread of 1/sqrt(m w l), and the length and width shifts once an instance. A merged device of N fingers (m = N) therefore takes the same threshold, mobility and length spread as the schematic's single instance, on which the trim rows were first met. The trim bench now merges the fingers with that one draw a device (netlist::merged_copy with one_draw, tested in tests/test_netlist.tcl), and every other step that merges still refuses a run that draws mismatch.
 

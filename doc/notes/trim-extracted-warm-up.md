@@ -21,9 +21,9 @@ The figures below come from scratch runs of a deck written from the trim bench t
 
 ## Fix
 
-The bench now waits 30 clocks after the supply ramp, at the first power-up and at each power-up of the drift measurement. At clock 30, code 0 is within 0.05 mV of its settled value at all three temperatures, which is a tenth of a trim step. The bench measures code 0 again after the search and fails when it has moved by more than a quarter step (0.125 mV), so a warm-up that is too short cannot pass unseen.
+The bench then waited 30 clocks after the supply ramp (24 since the faster VCMO, below), at the first power-up and at each power-up of the drift measurement. At clock 30, code 0 is within 0.05 mV of its settled value at all three temperatures, which is a tenth of a trim step. It measures code 0 again after the search and fails when it has moved by more than a quarter step (0.125 mV), so a warm-up that is too short cannot pass unseen.
 
-A production tester must also wait about 30 clocks (12 us) after power-up before it measures the first code.
+A production tester must also wait about 30 clocks (12 us) after power-up before it measures the first code (24 clocks since the faster VCMO divider, section "Faster VCMO" below).
 
 ## Results
 
@@ -54,3 +54,22 @@ With the fingers merged, one mismatch draw a device (design note "CI time-out wi
 | 6 | -5 | 17.223 | 16.831 | 0.276 | 0.210 | 0.034 | 2033 |
 
 The reach is about 11 % above the 15.5 mV of the plan on the drawn integrator, against 15.4 to 15.6 mV on the schematic, so one code moves the offset by about 0.55 mV and the residual can reach 0.28 mV.
+
+## Faster VCMO
+
+The 30-clock warm-up at each of the three power-ups made a trim sample cost about as much as a conversion record, and the CI run did not fit its time (design note "CI time-out with the extracted integrator in the test-mode record"). The table above shows VCMO as the slowest node: it sheds the pumped charge through the divider's 250 kohm with 4.8 pF and more, about 4.5 clocks a time constant. The bias block's divider is now a quarter of that resistance (129 and 121 kohm, 13 uA instead of 3.3 uA, 27 uW more at 3.3 V), with the same 4.8 pF, so its time constant is 0.3 us. VCMO moved from 1.6007 V to 1.5999 V at tt (operating point of the bias block alone), and the bias start-up row still reads 0.21, 0.34 and 0.34 us at tt, ss_cold and ff_hot (`signoff sim` of bias, schematic, 2026-12-21).
+
+The same scratch deck as above, with the new divider (extracted integrator 1, tt without mismatch, 40 clocks at each temperature, 2026-12-21):
+
+| Clock | Output common mode (V), 27 C | Summing-node common mode (V), 27 C | VCMO (V), 27 C | Offset (mV), 27 C | Offset (mV), -40 C | Offset (mV), 105 C |
+|---|---|---|---|---|---|---|
+| 12 | 1.708 | 0.045 | 1.612 | -1.431 | -1.016 | -1.833 |
+| 16 | 1.636 | 0.346 | 1.601 | 0.239 | 0.394 | 0.149 |
+| 20 | 1.634 | 0.430 | 1.602 | 0.666 | 0.730 | 0.638 |
+| 24 | 1.634 | 0.447 | 1.602 | 0.729 | 0.812 | 0.725 |
+| 28 | 1.634 | 0.450 | 1.602 | 0.756 | 0.800 | 0.755 |
+| 36 | 1.635 | 0.451 | 1.602 | 0.737 | 0.826 | 0.746 |
+
+VCMO now settles by clock 16. What remains is the common mode of the summing nodes, which only the sampling capacitors' charge exchange sets, about 2.5 clocks a time constant. At clock 24 code 0 is within 0.03 mV of its value over clocks 28 to 36 at all three temperatures, so the bench now waits 24 clocks at each power-up, 18 fewer a sample, and keeps its 0.125 mV check of code 0 after the search.
+
+Sample 3 of the trim bench with the new divider and the 24-clock warm-up (the bench run by hand with the header and extracted netlist that signoff had written for that sample, 2026-12-21, while other runs shared the machine): reach 17.216 mV up and 16.856 mV down, residual 0.187 mV at code -2, drift 0.382 mV, code 0 moved by 0.021 mV over the search, and 1,646 s of CPU, against 17.237 mV, 16.833 mV, 0.199 mV at code -2, 0.299 mV and 2,003 s with the old divider and 30 clocks (CI run of commit 7721edf, stopped before its end).

@@ -300,6 +300,7 @@ Review of the plan for the drawn core
        bench merges too, with one mismatch draw a device as on the
        schematic, because unmerged its six samples alone cost about 250
        CPU-minutes. Both configurations run at the same time, with four
-       slots a core from a slot trial. A whole CI run still needs about
-       100 minutes on eight cores, and none has ended yet (signoff/pending).
+       slots a core from a slot trial. The CI run of commit 7a9096f ended
+       green in 6,820 s on eight cores, above the 90 minutes that CI should
+       take (signoff/pending, README section "Run time").
      - CI wall time and one clock's CPU time in the README

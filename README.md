@@ -32,39 +32,36 @@ INP, INN --> [integ1] ------> [integ2] ------> [comparator] --Y--> [leveldown] -
 
 ## Results
 
-Integrator 1 is drawn, and every row simulates its extraction (capacitance only) with the other blocks as schematics with estimated wire loads (build/wired/). "Extracted" in the table means a bench that contains integrator 1; benches without it are marked "schematic". All runs were made on 2026-12-21:
+Integrator 1 is drawn, and every row simulates its extraction (capacitance only) with the other blocks as schematics with estimated wire loads (build/wired/). "Extracted" in the table means a bench that contains integrator 1; benches without it are marked "schematic". Every figure comes from the CI run of commit 7a9096f: `.ci/run` on a clean clone with an empty HOME, 2026-12-21, which ended with exit code 0 in 6,820 s (section "Run time"). Its verdicts were SIGNOFF PASS for integrator 1 (DRC, LVS, extraction, settling and the planted layout fault) and SIGNOFF OPEN for the macro, where every failed row is one that signoff/pending lists as not built yet.
 
-- "Stopped CI run" is `.ci/run` on a clean clone of commit 1859ffc with an empty HOME. The analog configuration of integrator 1 ended with SIGNOFF PASS. The run was stopped after 2,910 s, before the whole-circuit records, the trim samples and the ota1 bench had ended, because it was on course to take about two hours (section "Run time"). Its block benches had ended, and their figures are quoted.
-- The other runs are `signoff sim` of the named bench on the committed netlists and the drawn integrator, with the corner and point given.
+| Row | Limit | Value | Corner | Source |
+|---|---|---|---|---|
+| ota1_gain | at least 60 dB | 72.6 dB (73.2 at tt, 74.2 at ff_hot) | ss_cold | extracted |
+| ota1_phase_margin | at least 60 deg | 78.8 deg (79.3 at tt, 79.8 at ss_cold) | ff_hot | extracted |
+| ota1_cm_phase_margin | at least 60 deg | 88.8 deg (89.3 at tt, 89.8 at ff_hot) | ss_cold | extracted |
+| ota1_gain_swing (own) | at least 60 dB | 69.7 dB (69.9 at tt and ss_cold) | ff_hot | extracted |
+| ota1_gain_swing_low_supply (own) | at least 60 dB | 67.2 dB | ff_hot, 3.0 V | extracted |
+| ota2_phase_margin | at least 60 deg | 82.8 deg (83.3 at tt, 83.7 at ss_cold) | ff_hot | schematic |
+| ota2_cm_phase_margin | at least 60 deg | 70.3 deg (71.0 at tt, 71.6 at ff_hot) | ss_cold | schematic |
+| ota2_gain_swing (own) | at least 40 dB | 59.5 dB (62.2 at tt, 62.8 at ff_hot) | ss_cold | schematic |
+| ota2_gain_swing_low_supply (own) | at least 40 dB | 51.6 dB | ff_hot, 3.0 V | schematic |
+| settling | at most 150 ns | 49.7 ns | ss_cold | extracted (both configurations) |
+| bias_startup | at most 10 us | 0.34 us (0.21 at tt, 0.34 at ff_hot) | ss_cold | schematic |
+| levelup_low_vddd (own) | 0 failures | 0 | ss_cold, VDDA 3.6 V, VDDD 1.08 V | schematic |
+| clock_low_vddd (own) | at least 4 ns | 6.2 ns | ss_cold, VDDA 3.6 V, VDDD 1.08 V | schematic |
+| test_path (own) | at most 2 % | 0.85 % (0.77 at tt, 0.60 at ff_hot) | ss_cold | extracted |
+| conversion | at most 3 mV | 1.20 mV at ff_hot and 0.6 V; at tt 0.90, 0.78 and 0.83 mV, at ss_cold 0.66, 0.54 and 0.83 mV, at ff_hot 1.03, 1.03 and 1.20 mV (-0.7, 0.05 and 0.6 V) | all nine points | extracted |
+| power | at most 1.6 mW | 1.235 mW (1.183 mW from VDDA, 0.052 mW from the references) | tt, 0.05 V | extracted |
+| test_mode_tone | at most 0.1 dB | 0.0025 dB | tt | extracted |
+| trim_range_up, trim_range_down, trim_residual, trim_drift (stretch) | at least 15 mV, at least 15 mV, at most 1 mV, at most 1 mV | reach up 17.13 to 17.23 mV, reach down 16.82 to 16.90 mV, residual 0.05 to 0.27 mV, drift 0.07 to 0.38 mV, every sample measured | tt, six samples | extracted |
+| sndr, test_mode_gap, model_agreement | | not built | | model; pending |
+| stimgen bench and flow rows | | not built | | pending |
 
-| Row | Limit | Value | Corner | Source | Run |
-|---|---|---|---|---|---|
-| ota1_gain | at least 60 dB | 72.6 dB (73.2 at tt, 74.2 at ff_hot) | ss_cold | extracted | `signoff sim` of ota1 at each corner |
-| ota1_phase_margin | at least 60 deg | 78.8 deg (79.3 at tt, 79.9 at ss_cold) | ff_hot | extracted | same |
-| ota1_cm_phase_margin | at least 60 deg | 88.8 deg (89.3 at tt, 89.8 at ff_hot) | ss_cold | extracted | same |
-| ota1_gain_swing (own) | at least 60 dB | 69.7 dB (69.8 at tt, 69.9 at ss_cold) | ff_hot | extracted | same |
-| ota1_gain_swing_low_supply (own) | at least 60 dB | 67.3 dB | ff_hot, 3.0 V | extracted | `signoff sim` of ota1 at ff_hot with vdd 3.0 |
-| ota2_phase_margin | at least 60 deg | 82.8 deg (83.3 at tt, 83.7 at ss_cold) | ff_hot | schematic | stopped CI run |
-| ota2_cm_phase_margin | at least 60 deg | 70.3 deg (71.0 at tt, 71.6 at ff_hot) | ss_cold | schematic | stopped CI run |
-| ota2_gain_swing (own) | at least 40 dB | 59.5 dB (62.2 at tt, 62.8 at ff_hot) | ss_cold | schematic | stopped CI run |
-| ota2_gain_swing_low_supply (own) | at least 40 dB | 51.7 dB | ff_hot, 3.0 V | schematic | stopped CI run |
-| settling | at most 150 ns | 49.7 ns | ss_cold | extracted | stopped CI run, both configurations |
-| bias_startup | at most 10 us | 0.35 us (0.24 at tt, 0.32 at ss_cold) | ff_hot | schematic | stopped CI run |
-| levelup_low_vddd (own) | 0 failures | 0 | ss_cold, VDDA 3.6 V, VDDD 1.08 V | schematic | stopped CI run |
-| clock_low_vddd (own) | at least 4 ns | 6.2 ns | ss_cold, VDDA 3.6 V, VDDD 1.08 V | schematic | stopped CI run |
-| test_path (own) | at most 2 % | 0.85 % (0.77 at tt, 0.61 at ff_hot) | ss_cold | extracted | `signoff sim` of testpath at each corner |
-| conversion | at most 3 mV | 0.59 mV (tt, 0.6 V), 0.66 mV (tt, 0.05 V), 0.42 mV (ss_cold, -0.7 V), 1.15 mV (ff_hot, 0.05 V) | four of the nine points | extracted | `signoff sim` of modulator at each point (tt at 0.05 V from `make sim`) |
-| power | at most 1.6 mW | 1.21 mW (1.16 mW from VDDA, 0.05 mW from the references) | tt, 0.05 and 0.6 V | extracted | same |
-| test_mode_tone | at most 0.1 dB | 0.043 dB | tt | extracted | `signoff sim` of testmode |
-| trim_range_up, trim_range_down, trim_residual, trim_drift (stretch) | at least 15 mV, at least 15 mV, at most 1 mV, at most 1 mV | reach up 17.17 to 17.25 mV, reach down 16.77 to 16.86 mV, residual 0.01 to 0.28 mV, drift 0.09 to 0.30 mV, every sample measured | tt, six samples | extracted | `signoff sim` of trim |
-| sndr, test_mode_gap, model_agreement | | not built | | model | pending |
-| stimgen bench and flow rows | | not built | | | pending |
-
-The conversion row has figures at four of its nine points here: the other five come only from a whole CI run, and none has run to its end with the drawn integrator (signoff/pending). On the schematic all nine points met the row, with 0.15 mV at most (clean-clone CI run of commit 86c37de).
+The test-mode tone error read 0.043 dB in `signoff sim` of testmode before the VCMO divider was cut to a quarter of its resistance (commit 7a9096f) and 0.0025 dB in the CI run after it. The faster common-mode start-up is a likely cause, because the measured window starts at clock 16 of the record, right after the power-up, but no run was made to separate it from the other changes.
 
 ![Integrator 1 output and bitstream](doc/modulator_tt.png)
 
-The figure shows integrator 1's differential output and the bitstream BS over the whole conversion record at tt with a 0.05 V input, drawn by `make sim` on a fresh clone of commit 5dff410 with an empty HOME on 2026-12-21 (extracted integrator 1, the other blocks schematic). That run printed dc_error_mv = 0.659 and power_mw = 1.208. The first microsecond is the supply ramp. `make sim` draws the same plot for any corner.
+The figure shows integrator 1's differential output and the bitstream BS over the whole conversion record at tt with a 0.05 V input, drawn by `make sim` on a fresh clone of commit 5dff410 with an empty HOME on 2026-12-21 (extracted integrator 1, the other blocks schematic). That run printed dc_error_mv = 0.659 and power_mw = 1.208. It predates the quarter-resistance VCMO divider of commit 7a9096f, and was not drawn again after it. The first microsecond is the supply ramp. `make sim` draws the same plot for any corner.
 
 OTA1's gain falls from 73.5 dB at the balanced point to 69.8 dB with the outputs 0.8 V off VCMO at tt, and to 67.3 dB at ff_hot and 3.0 V (ota1 bench on the extracted integrator, gain_0_db and gain_08_db). The model must follow that curve when it is built.
 
@@ -125,7 +122,7 @@ The trim search runs on transistors. Its bench merges the extracted fingers as w
 
 ## Run time
 
-One clock of the whole modulator costs about 9 to 11 s of CPU with the extracted integrator 1, its fingers merged and the KLU solver. The slot trial below measured 9.1 to 9.4 s for the conversion deck and 10.6 to 10.8 s for the test-mode deck, after the power-up. Each conversion record of 16 + 256 clocks therefore costs about 45 CPU-minutes and the test-mode record a little more. The device models dominate: each sg13_hv device brings seven inner nodes, and in an ngspice profile of the conversion deck 80 % of the time went into evaluating them (design note "Whole-circuit run time and stalled transients"). Without the merging step the extracted integrator costs about 1.6 times as much (design note "CI time-out with the extracted integrator in the test-mode record").
+One clock of the whole modulator costs about 12.5 s of CPU with the extracted integrator 1, its fingers merged and the KLU solver, while the CI run's ten to thirty runs share the eight cores (conversion record at tt and 0.05 V in the CI run of commit 7a9096f: 200 s of CPU for each 16 clocks from clock 16 to clock 128). A run alone on the machine costs about 7 s a clock, and the short decks of the slot trial below 9.1 to 10.8 s. Each conversion record of 16 + 256 clocks costs about 57 CPU-minutes in CI, and took 6,139 to 6,287 s of wall time there; the test-mode record took 6,610 s. The device models dominate: each sg13_hv device brings seven inner nodes, and in an ngspice profile of the conversion deck 80 % of the time went into evaluating them (design note "Whole-circuit run time and stalled transients"). Without the merging step the extracted integrator costs about 1.6 times as much (design note "CI time-out with the extracted integrator in the test-mode record").
 
 signoff starts its runs in the order of the specification's rows, and the ten whole-circuit records outnumber the eight cores, so `make test` gives signoff four slots a core and both configurations run at the same time. The choice comes from a slot trial (`tclsh scripts/slot_trial.tcl`) of the decks that `signoff sim` wrote for the conversion bench at tt, ss_cold and ff_hot (0.6 V) and for the test-mode bench at tt, cut to their power-up and 12 clocks, run side by side on 2026-12-21 while about three other ngspice runs shared the machine:
 
@@ -136,9 +133,21 @@ signoff starts its runs in the order of the specification's rows, and the ten wh
 
 Four slots a core cost no more CPU a clock than one, and the machine got through about a quarter more clocks a second, because no core waited for the last run of a wave.
 
-No whole CI run with the drawn integrator has ended yet, so there is no CI wall time to record for it. The first, of commit 5dff410, met CI's two-hour limit (design note "CI time-out with the extracted integrator in the test-mode record"). The second ran `.ci/run` on a clean clone of commit 1859ffc with an empty HOME on eight cores and was stopped after 2,910 s. By then the analog configuration of integrator 1 had ended with SIGNOFF PASS, every block bench of the macro had ended, and each of the 20 long runs still going (nine conversion records, the test-mode record, six trim samples and four ota1 runs) had used about 11.5 CPU-minutes, about a quarter of a core each, while one other ngspice run shared the machine. A conversion record had then done 48 of its 272 clocks. At those rates the run was on course for about two hours, set by the trim samples on the extracted integrator (42 CPU-minutes each with one device a finger) on top of the records.
+The CI run of commit 7a9096f, `.ci/run` on a clean clone with an empty HOME on the eight cores of this machine on 2026-12-21, with no other run on it, ended with exit code 0 in 6,820 s (114 minutes). signoff reported 6,622 s for the macro's rows and 193 s for its two planted circuit faults, while integrator 1's configuration ran beside them (its DRC took 107 s and its rows 1,284 s). That is within CI's two hours but above the 90 minutes that CI should take, and the miss stays in signoff/pending.
 
-The trim bench now merges the extracted fingers too, one mismatch draw a device (section "Simulation conventions"). With it a whole CI run needs about 800 CPU-minutes: ten whole-circuit records of about 45 each, six trim samples of about 34 (2,022 to 2,058 s in `signoff sim` of trim) each, the ota1 bench at 10 to 19 a corner, and about 60 for the rest. That is about 100 minutes on eight cores, above the 90 minutes that CI should take, and the miss is listed in signoff/pending. One clock of the conversion record costs 9.1 to 9.4 s of CPU (slot trial above, on the decks of the benches as committed in 419ba96).
+Where the time went, from the run's own logs: the nine conversion records and the test-mode record set the end, The record at tt and 0.05 V had used 1,961 s of CPU after 80 minutes, about 0.4 of a core, while the trim samples and the ota1 bench still ran, and about 0.8 of a core after that. The six trim samples took 1,799 to 1,821 s of CPU each, and the test-path bench 919 to 958 s of wall time a corner. The ten records alone need about 590 CPU-minutes at 12.5 s a clock, 74 minutes of the eight cores, so CI cannot come within 90 minutes while they run at that cost, whatever the other rows take.
+
+The runs that led here, each recorded in the design note "CI time-out with the extracted integrator in the test-mode record":
+
+| Commit | Change | Outcome |
+|---|---|---|
+| 5dff410 | Conversion records merge the extracted fingers and take KLU | CI's two-hour limit met it: the test-mode record still ran unmerged |
+| 1859ffc | The test-mode record merges too | Clean-clone run stopped by hand after 2,910 s, on course for about two hours: the trim samples ran unmerged with 30-clock warm-ups |
+| 71245db | The trim bench merges with one mismatch draw a device | CI failed after 7,028 s: the test-path bench, a plain unmerged deck, did not end at ss_cold within its 45 minutes |
+| 7721edf | The test-path bench merges and takes KLU (149 s at ss_cold alone) | Clean-clone run stopped by hand after about 88 minutes to free the machine for the next change; its records were at 160 of 272 clocks |
+| 7a9096f | VCMO divider at a quarter of its resistance, trim warm-up 24 clocks instead of 30 | Green in 6,820 s |
+
+Next steps, none of them tried yet: a faster solver setting for the records (reltol 1e-3 or trtol 14 halve the time points but stalled on clock edges, and the stall's cause was not found), the ota1 bench with merged fingers and a 36-clock transient (its integrator 2 load settled within 5 mV after 31 clocks at ff_hot and 3.0 V in a scratch run, not within 24), and the settle bench with merged fingers.
 
 ## Repository
 

@@ -17,3 +17,9 @@ The kit draws each MOS threshold and mobility shift with a spread of 1/sqrt(m w 
 The clean-clone CI run of commit 71245db ended after 7,028 s with SIGNOFF FAIL. In its run folders (build/signoff/kowsig/spec/testpath/) the test-path bench, still a plain deck on the unmerged extraction with the sparse solver, had ended at tt and ff_hot after about 35 minutes of wall time each, while at ss_cold its log stopped after the operating point: the 13-clock transient had not ended when the bench's 45-minute limit stopped it. The row test_path therefore failed at ss_cold, and the planted fault testpath_half_b_on_sta could catch nothing, because the row failed without it too. The figures of that run's spec table were not read past its last lines, which is all that CI printed.
 
 The test-path bench is now a command bench (bench/testpath.tcl) around the same deck, bench/testpath.sp: it merges the fingers with the tested step of the other benches (the bench draws no mismatch, and the step refuses a header that does), puts KLU in front of the transient, retries with the sparse solver after a stall, and reports progress every four clocks. In `signoff sim signoff/kowsig.toml testpath` on 2026-12-21 (extracted integrator 1, 250 MOS instances merged into 116), ngspice took 149 s of wall time at ss_cold, with two other runs on the eight cores, and the bench read 0.851 %, tt 0.771 % and ff_hot 0.606 %, against 2 %.
+
+## Fourth run: green, above 90 minutes
+
+A clean-clone CI run of commit 7721edf, with the test-path bench merged, was stopped by hand after about 88 minutes so that the machine was free for the next change; its conversion records were then at 160 of their 272 clocks, and its trim sample 3 had taken 2,003 s of CPU. The bias block's VCMO divider was then cut to a quarter of its resistance, which lets the trim bench wait 24 clocks instead of 30 at each of its three power-ups (design note "Trim search and common-mode settling on the extracted integrator", section "Faster VCMO").
+
+The clean-clone CI run of that commit, 7a9096f, ended with exit code 0 in 6,820 s on 2026-12-21. Every row that is built met its limit on the extracted integrator 1 (README, section "Results"), and both planted circuit faults were caught. The trim samples took 1,799 to 1,821 s of CPU, and the test-path bench 919 to 958 s of wall time a corner. The conversion records took 6,139 to 6,287 s of wall time and the test-mode record 6,610 s, and they set the end of the run: at about 12.5 s of CPU a clock while the machine is full, the ten records alone fill the eight cores for about 74 minutes. The miss against CI's 90 minutes stays in signoff/pending.

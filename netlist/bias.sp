@@ -21,11 +21,12 @@ xms3 vp kick VSSA VSSA sg13_hv_nmos w=1u l=1u             ; kick, pulls the mirr
 * output common mode 0.485 VDDA
 * VCMO sits below VDDA/2 because the PMOS loads and cascodes need more room
 * than the NMOS side at ff_hot and 3.0 V, where the outputs swing 0.8 V a side.
-* The divider's 62 kohm source resistance with 4.8 pF settles in 0.3 us, so
+* The divider's 75 kohm source resistance with 4.8 pF settles in 0.36 us, so
 * VCMO sheds within a few clocks the charge that the CMFB refresh capacitors
-* pump into it from the high outputs at power-up.
-xrc1 VDDA VCMO VSSA rhigh w=0.5u l=47.4u                  ; 129 kohm, 13 uA through the divider
-xrc2 VCMO VSSA VSSA rhigh w=0.5u l=44.6u                  ; 121 kohm
+* pump into it from the high outputs at power-up. The values are the kit's
+* rhigh model with 1.65 V across each resistor at 27 C.
+xrc1 VDDA VCMO VSSA rhigh w=0.5u l=47.4u                  ; 154 kohm, 11 uA through the divider
+xrc2 VCMO VSSA VSSA rhigh w=0.5u l=44.6u                  ; 145 kohm
 xcc1 VCMO VDDA cap_cmim w=40u l=40u                       ; 2.4 pF to each rail, so VCMO follows a VDDA step
 xcc2 VCMO VSSA cap_cmim w=40u l=40u                       ; 2.4 pF
 .ends bias

@@ -57,7 +57,7 @@ The reach is about 11 % above the 15.5 mV of the plan on the drawn integrator, a
 
 ## Faster VCMO
 
-The 30-clock warm-up at each of the three power-ups made a trim sample cost about as much as a conversion record, and the CI run did not fit its time (design note "CI time-out with the extracted integrator in the test-mode record"). The table above shows VCMO as the slowest node: it sheds the pumped charge through the divider's 250 kohm with 4.8 pF and more, about 4.5 clocks a time constant. The bias block's divider is now a quarter of that resistance (129 and 121 kohm, 13 uA instead of 3.3 uA, 27 uW more at 3.3 V), with the same 4.8 pF, so its time constant is 0.3 us. VCMO moved from 1.6007 V to 1.5999 V at tt (operating point of the bias block alone), and the bias start-up row still reads 0.21, 0.34 and 0.34 us at tt, ss_cold and ff_hot (`signoff sim` of bias, schematic, 2026-12-21).
+The 30-clock warm-up at each of the three power-ups made a trim sample cost about as much as a conversion record, and the CI run did not fit its time (design note "CI time-out with the extracted integrator in the test-mode record"). The table above shows VCMO as the slowest node: it sheds the pumped charge through the divider's source resistance, about 300 kohm in the kit's rhigh model (the netlist's comment said 250 kohm), with 4.8 pF and more, about 4.5 clocks a time constant. The bias block's divider resistors are now a quarter of their length (154 and 145 kohm in the kit's model with 1.65 V across each, 75 kohm seen from VCMO, 11 uA instead of 2.8 uA through the divider, 27 uW more at 3.3 V), with the same 4.8 pF, so its time constant is 0.36 us. VCMO moved from 1.6007 V to 1.5999 V at tt (operating point of the bias block alone), and the bias start-up row still reads 0.21, 0.34 and 0.34 us at tt, ss_cold and ff_hot (`signoff sim` of bias, schematic, 2026-12-21).
 
 The same scratch deck as above, with the new divider (extracted integrator 1, tt without mismatch, 40 clocks at each temperature, 2026-12-21):
 

@@ -122,7 +122,7 @@ The trim search runs on transistors. Its bench merges the extracted fingers as w
 
 ## Run time
 
-One clock of the whole modulator costs about 12.5 s of CPU with the extracted integrator 1, its fingers merged and the KLU solver, while the CI run's ten to thirty runs share the eight cores (conversion record at tt and 0.05 V in the CI run of commit 7a9096f: 200 s of CPU for each 16 clocks from clock 16 to clock 128). A run alone on the machine costs about 7 s a clock, and the short decks of the slot trial below 9.1 to 10.8 s. Each conversion record of 16 + 256 clocks costs about 57 CPU-minutes in CI, and took 6,139 to 6,287 s of wall time there; the test-mode record took 6,610 s. The device models dominate: each sg13_hv device brings seven inner nodes, and in an ngspice profile of the conversion deck 80 % of the time went into evaluating them (design note "Whole-circuit run time and stalled transients"). Without the merging step the extracted integrator costs about 1.6 times as much (design note "CI time-out with the extracted integrator in the test-mode record").
+One clock of the whole modulator costs about 12.5 s of CPU with the extracted integrator 1, its fingers merged and the KLU solver, while the CI run's ten to thirty runs share the eight cores (conversion record at tt and 0.05 V in the CI run of commit 7a9096f: 200 s of CPU for each 16 clocks from clock 16 to clock 128). The short decks of the slot trial below, which stop 12 clocks after the power-up, measured 9.1 to 10.8 s a clock. Each conversion record of 16 + 256 clocks costs about 57 CPU-minutes in CI, and took 6,139 to 6,287 s of wall time there; the test-mode record took 6,610 s. The device models dominate: each sg13_hv device brings seven inner nodes, and in an ngspice profile of the conversion deck 80 % of the time went into evaluating them (design note "Whole-circuit run time and stalled transients"). Without the merging step the extracted integrator costs about 1.6 times as much (design note "CI time-out with the extracted integrator in the test-mode record").
 
 signoff starts its runs in the order of the specification's rows, and the ten whole-circuit records outnumber the eight cores, so `make test` gives signoff four slots a core and both configurations run at the same time. The choice comes from a slot trial (`tclsh scripts/slot_trial.tcl`) of the decks that `signoff sim` wrote for the conversion bench at tt, ss_cold and ff_hot (0.6 V) and for the test-mode bench at tt, cut to their power-up and 12 clocks, run side by side on 2026-12-21 while about three other ngspice runs shared the machine:
 

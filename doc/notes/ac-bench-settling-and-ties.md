@@ -28,3 +28,7 @@ The capacitors now have their top plates on the summing and control nodes, as in
 | Gain at 0.8 V a side (dB) | 62.2 | 59.5 | 62.8 | 51.7 |
 
 These figures come from `signoff sim` of the ota2 bench on 2026-12-21, schematic with estimated wire loads.
+
+## A shorter transient tried
+
+To save CI time, the ota1 bench's switching transient was cut from 48 to 24 clocks after the VCMO divider was made faster (design note "Trim search and common-mode settling on the extracted integrator", section "Faster VCMO"). In `signoff sim` of ota1 on the extracted integrator 1 on 2026-12-21, integrator 1's own nodes then met their 1 mV bound (0.36 mV at ff_hot and 3.0 V, 0.48 mV at ss_cold), but the integrator 2 load moved 16 mV at ff_hot and 3.0 V and 21 mV at ss_cold over the last DAC period, against its 5 mV bound, so the check failed both runs. The load's DAC follows its own decisions, and a 48-clock scratch run at ff_hot and 3.0 V showed its movement over two clocks wandering from 3 to 16 mV up to clock 27, 2.9 mV at clock 31 and under 0.8 mV from clock 35 on. The bench keeps its 48 clocks. A 36-clock transient would meet the bound at that corner but has not been run at the others.

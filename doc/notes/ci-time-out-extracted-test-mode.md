@@ -16,7 +16,7 @@ The kit draws each MOS threshold and mobility shift with a spread of 1/sqrt(m w 
 
 The clean-clone CI run of commit 71245db ended after 7,028 s with SIGNOFF FAIL. In its run folders (build/signoff/kowsig/spec/testpath/) the test-path bench, still a plain deck on the unmerged extraction with the sparse solver, had ended at tt and ff_hot after about 35 minutes of wall time each, while at ss_cold its log stopped after the operating point: the 13-clock transient had not ended when the bench's 45-minute limit stopped it. The row test_path therefore failed at ss_cold, and the planted fault testpath_half_b_on_sta could catch nothing, because the row failed without it too. The figures of that run's spec table were not read past its last lines, which is all that CI printed.
 
-The test-path bench is now a command bench (bench/testpath.tcl) around the same deck, bench/testpath.sp: it merges the fingers with the tested step of the other benches (the bench draws no mismatch, and the step refuses a header that does), puts KLU in front of the transient, retries with the sparse solver after a stall, and reports progress every four clocks. In `signoff sim signoff/kowsig.toml testpath` on 2026-12-21 (extracted integrator 1, 250 MOS instances merged into 116), ngspice took 149 s of wall time at ss_cold, with two other runs on the eight cores, and the bench read 0.851 %, tt 0.771 % and ff_hot 0.606 %, against 2 %.
+The test-path bench is now a command bench (bench/testpath.tcl) around the same deck, bench/testpath.sp: it merges the fingers with the tested step of the other benches (the bench draws no mismatch, and the step refuses a header that does), puts KLU in front of the transient, retries with the sparse solver after a stall, and reports progress every four clocks. In `signoff sim signoff/kowsig.toml testpath` on 2026-12-21 (extracted integrator 1, 250 MOS instances merged into 116), ngspice took 149 s of wall time at ss_cold, with three other ngspice runs on the eight cores, and the bench read 0.851 %, tt 0.771 % and ff_hot 0.606 %, against 2 %.
 
 ## Fourth run: green, above 90 minutes
 

@@ -137,7 +137,8 @@ save OUTP OUTN SUMP SUMN gp gn cmn cmg OUT2P OUT2N xload.sump xload.sumn xload.c
 
 * switching transient, 48 clocks
 * The output common mode and VCMO take about 20 clocks to settle from the
-* first operating point, so eight clocks left them 50 to 80 mV off.
+* first operating point, so eight clocks left them 50 to 80 mV off. After 36
+* clocks the integrator 2 load still moved 6.7 mV over a DAC period at ff_hot.
 echo "progress: switching transient, 48 clocks"
 tran 0.5n 18740n 0 2n
 set tranplot = "$curplot"

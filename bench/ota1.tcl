@@ -44,11 +44,16 @@ if {[catch {
     set wires [regexp -all -line -nocase {^cw\S*\s} $opened]
     puts "ota1: integ1_opened has $devices device instances and $wires wire capacitors"
 
+    # merge the parallel fingers, since this bench draws no mismatch
+    set merged_path [file join $folder opened_merged.sp]
+    lassign [netlist::merged_copy $header $opened_path $merged_path] before after
+    puts "ota1: $before MOS instances merged into $after"
+
     # write and run the deck
     # The header's text goes into the deck itself, so that the deck alone
     # shows the corner, as the crossing runs check.
     set body [split [string map [list {$ROOT} $root] [slurp [file join $root bench ota1.sp]]] \n]
-    set text "[lindex $body 0]\n[string trimright [slurp $header]]\n.include \"$opened_path\"\n[join [lrange $body 1 end] \n]"
+    set text "[lindex $body 0]\n[string trimright [slurp $header]]\n.include \"$merged_path\"\n[join [lrange $body 1 end] \n]"
     set deck [file join $folder run.sp]
     set log [file join $folder run.log]
     deck::write $deck $text

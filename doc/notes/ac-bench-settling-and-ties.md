@@ -32,3 +32,5 @@ These figures come from `signoff sim` of the ota2 bench on 2026-12-21, schematic
 ## A shorter transient tried
 
 To save CI time, the ota1 bench's switching transient was cut from 48 to 24 clocks after the VCMO divider was made faster (design note "Trim search and common-mode settling on the extracted integrator", section "Faster VCMO"). In `signoff sim` of ota1 on the extracted integrator 1 on 2026-12-21, integrator 1's own nodes then met their 1 mV bound (0.36 mV at ff_hot and 3.0 V, 0.48 mV at ss_cold), but the integrator 2 load moved 16 mV at ff_hot and 3.0 V and 21 mV at ss_cold over the last DAC period, against its 5 mV bound, so the check failed both runs. The load's DAC follows its own decisions, and a 48-clock scratch run at ff_hot and 3.0 V showed its movement over two clocks wandering from 3 to 16 mV up to clock 27, 2.9 mV at clock 31 and under 0.8 mV from clock 35 on. The bench keeps its 48 clocks. A 36-clock transient would meet the bound at that corner but has not been run at the others.
+
+The 36-clock transient was then run with the fingers merged (`signoff sim` of ota1, extracted integrator 1, 2026-12-22). The load moved 0.70 mV at ss_cold and 0.57 mV at ff_hot and 3.0 V, but 6.7 mV at ff_hot and 3.6 V, so the check failed that corner and the bench keeps 48 clocks. The merged fingers stay: at 48 clocks and ff_hot the merged bench read 74.17 dB, 78.8 and 89.8 degrees, the figures of the unmerged bench in the CI run of commit 7a9096f, with 116 MOS instances in place of 250.

@@ -2,6 +2,7 @@
 # Offset trim bench on transistors
 
 set root [pwd]
+fconfigure stdout -buffering line
 source [file join $root scripts measure.tcl]
 source [file join $root scripts deck.tcl]
 source [file join $root scripts trim_search.tcl]
@@ -84,6 +85,14 @@ proc session_cpu {} {
     return $seconds
 }
 
+# CPU seconds of the finished child processes, such as the tester
+proc children_cpu {} {
+    set handle [open /proc/self/stat]
+    set fields [split [read $handle]]
+    close $handle
+    return [expr {double([lindex $fields 15] + [lindex $fields 16]) / [exec getconf CLK_TCK]}]
+}
+
 # Run on to the end of a clock
 proc run_to {clock command} {
     set stop [expr {$deck::first_edge + ($clock + 0.25) * $deck::period}]
@@ -136,7 +145,12 @@ if {[catch {
     set period $deck::period
     set stop [deck::stop_time 200]
     set y_delay [expr {$deck::first_edge + $period / 4}]
-    puts "trim: integrator 1 with its input shorted, sample [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : {none}}] at $env(SIGNOFF_CORNER)"
+    set seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : 0}]
+    puts "trim: integrator 1 with its input shorted, sample $seed at $env(SIGNOFF_CORNER)"
+
+    # make trim sets KOWSIG_TRIM_QUICK to check the tester's code alone,
+    # without the transistor bisection and the drift
+    set quick [expr {[info exists env(KOWSIG_TRIM_QUICK)] && $env(KOWSIG_TRIM_QUICK) eq "1"}]
 
     # merge the extracted fingers, one mismatch draw a device as on the schematic
     # The kit scales each threshold and mobility draw with the device area,
@@ -221,11 +235,32 @@ xinteg2 vdda 0 outp outn vref vcmi vcmo ib2 ph1 ph1b ph1e ph2 ph2b ph2e
             power_up $ramp "option $solver"
             set next $warmup
             run_to $warmup resume
-            lassign [trim::search offset_at] found seen
+
+            # measure the ends and the middle of the range
+            set seen [dict create]
+            foreach code {0 31 -31} { dict set seen $code [offset_at $code] }
             set zero [dict get $seen 0]
             set reach_up [expr {[dict get $seen 31] - $zero}]
             set reach_down [expr {$zero - [dict get $seen -31]}]
-            set residual [expr {abs([dict get $seen $found])}]
+
+            # run the tester on the model with this sample's offset and steps
+            set step_up [expr {$reach_up / 31}]
+            set step_down [expr {$reach_down / 31}]
+            puts "trim: tester on the model, offset [format %.4f $zero] mV, steps [format %.4f $step_up] mV up and [format %.4f $step_down] mV down"
+            set before [children_cpu]
+            lassign [trim::tester [file join $folder tester] $zero $step_up $step_down $seed] chosen model_seen
+            set used [expr {[children_cpu] - $before}]
+            puts "trim: tester chose code $chosen, [format %.4f [dict get $model_seen $chosen]] mV on the model, [format %.1f $used] s of CPU"
+
+            # bisect on transistors as a cross-check, then take the tester's code
+            if {$quick} {
+                set found ""
+            } else {
+                lassign [trim::search offset_at $seen] found seen
+                puts "trim: transistor bisection found code $found"
+            }
+            if {![dict exists $seen $chosen]} { dict set seen $chosen [offset_at $chosen] }
+            set residual [expr {abs([dict get $seen $chosen])}]
             set zero_after [offset_at 0]
         } failure]} {
             if {![string match "*imestep too small*" $failure]} { error $failure }
@@ -242,14 +277,24 @@ xinteg2 vdda 0 outp outn vref vcmi vcmo ib2 ph1 ph1b ph1e ph2 ph2b ph2e
     set change [trim::check_settled $zero $zero_after 0.125]
     puts "trim: code 0 moved by [format %.3f $change] mV over the search"
 
-    # drift at the found code, each temperature from its own power-up
+    # compare the tester's code with the transistor bisection
+    if {$found ne ""} {
+        puts "trim: tester code $chosen, transistor bisection code $found"
+        if {abs($chosen - $found) > 1} {
+            error "the tester chose code $chosen and the transistor bisection $found, more than one apart"
+        }
+    }
+
+    # drift at the tester's code, each temperature from its own power-up
     # Drift is a stretch figure. A power-up that stalls at both ramp
     # tolerances leaves it unmeasured and says so, rather than voiding the
     # binding trim figures.
-    set values [list [dict get $seen $found]]
+    set values [list [dict get $seen $chosen]]
     set drift ""
-    if {[catch {
-        foreach temperature {-40 105} { lappend values [offset_from_start $found $temperature] }
+    if {$quick} {
+        puts "trim: drift not measured in the quick check"
+    } elseif {[catch {
+        foreach temperature {-40 105} { lappend values [offset_from_start $chosen $temperature] }
         set drift [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
     } failure]} {
         if {![string match "*imestep too small*" $failure]} { error $failure }
@@ -260,7 +305,7 @@ xinteg2 vdda 0 outp outn vref vcmi vcmo ib2 ph1 ph1b ph1e ph2 ph2b ph2e
     if {$cpu ne ""} { puts "trim: ngspice used [format %.0f $cpu] s of CPU" }
     catch {ngspice quit}
     catch {close $session}
-    puts "trim: untrimmed offset [format %.3f $zero] mV, found code $found"
+    puts "trim: untrimmed offset [format %.3f $zero] mV, tester code $chosen, [dict size $seen] codes measured on transistors"
     puts "reach_up_mv = [format %.4f $reach_up]"
     puts "reach_down_mv = [format %.4f $reach_down]"
     puts "residual_mv = [format %.4f $residual]"

@@ -45,6 +45,37 @@ harness::case "search measures few codes" {
     if {[dict size $seen] > 10} { error "measured [dict size $seen] codes" }
 }
 
+# Count the calls of a measurement
+proc counted {offset step code} {
+    global calls
+    lappend calls $code
+    return [linear $offset $step $code]
+}
+
+harness::case "search reuses codes already measured" {
+    global calls
+    set calls {}
+    set seen [dict create 0 [linear 2.2 0.5 0] 31 [linear 2.2 0.5 31] -31 [linear 2.2 0.5 -31]]
+    lassign [trim::search {counted 2.2 0.5} $seen] found seen
+    if {$found != -4} { error "found $found, want -4" }
+    foreach code {0 31 -31} {
+        if {$code in $calls} { error "code $code was measured again" }
+    }
+}
+
+harness::case "tester result is read" {
+    lassign [trim::read_tester [file join $here cases tester_good.result]] found seen
+    if {$found != -1} { error "found $found, want -1" }
+    harness::near [dict get $seen -2] -0.612 1e-9
+    harness::near [dict get $seen 0] 0.49 1e-9
+}
+
+harness::case "garbled or missing tester result fails" {
+    harness::fails { trim::read_tester [file join $here cases tester_garbled.result] } "*garbled*"
+    harness::fails { trim::read_tester [file join $here cases tester_unfinished.result] } "*names no measured code*"
+    harness::fails { trim::read_tester [file join $here cases none.result] } "*wrote no result*"
+}
+
 harness::case "settled code 0 passes in both directions" {
     harness::near [trim::check_settled 0.74 0.70 0.125] -0.04 1e-9
     harness::near [trim::check_settled -0.20 -0.10 0.125] 0.10 1e-9

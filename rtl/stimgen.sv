@@ -124,7 +124,9 @@ module stimgen (
                 count <= count + 10'd1;
             end
 
-            if (!test_en || changed || idle_restart) begin
+            // Clearing the modulator with the tone makes the bitstream periodic,
+            // so its shaped error falls on harmonics of the tone.
+            if (restart || idle_restart) begin
                 e1 <= '0;
                 e2 <= '0;
                 w1 <= '0;

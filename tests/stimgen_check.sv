@@ -127,6 +127,9 @@ module stimgen_check;
             clear_modulator();
         end else begin
             a = modulate(tone[ref_fsel][ref_level][ref_clock % tone_length[ref_fsel]]);
+
+            // clear with the tone restart, and every 256 clocks when idle
+            if (ref_clock % tone_length[ref_fsel] == tone_length[ref_fsel] - 1) clear_modulator();
             if (ref_level == 3'd0 && ref_clock % 256 == 255) clear_modulator();
             ref_clock++;
         end
@@ -218,6 +221,14 @@ module stimgen_check;
         if (wrong != 0) miss($sformatf("delay %0d: %0d bits of stim_b are not stim_a delayed", steps, wrong));
     endtask
 
+    // Check that STIM_A repeats once a tone period over the last three periods
+    task automatic check_periodic(input int length);
+        int wrong;
+        wrong = 0;
+        for (int i = bits_a.size() - 3 * length; i < bits_a.size(); i++) if (bits_a[i] != bits_a[i - length]) wrong++;
+        if (wrong != 0) miss($sformatf("%0d bits of stim_a differ from one tone period before", wrong));
+    endtask
+
     initial begin
         real amplitude, mean;
         int  sum, length;
@@ -249,6 +260,7 @@ module stimgen_check;
                 expect_near($sformatf("amplitude_%0d_%0d", f, code), amplitude, $pow(10.0, -3.0 * code / 20.0), 0.003);
                 expect_near($sformatf("mean_%0d_%0d", f, code), mean, 0.0, 0.003);
                 check_delayed(3 + code);
+                check_periodic(length);
             end
         end
 

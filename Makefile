@@ -27,7 +27,7 @@ CORNER_NAME := $(or $(filter $(CORNER),tt ss_cold ff_hot),$(if $(filter ss,$(COR
 
 all: build
 
-build: wired build/kit/sg13g2_buf_2.sp build/stimgen.vvp build/layout/integ1.gds
+build: wired build/kit/sg13g2_buf_2.sp build/stimgen.vvp build/layout/integ1.gds build/model/kowsig_model build/venv/bin/cocotb-config
 
 wired: $(WIRED)
 
@@ -47,6 +47,13 @@ build/kit/sg13g2_buf_2.sp: $(STDCELL)
 build/stimgen.vvp: rtl/stimgen.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# Real-number model under Verilator, with the stimulus generator inside
+build/model/kowsig_model: model/kowsig_model.sv model/harness.cpp rtl/stimgen.sv
+	mkdir -p $(@D)
+	verilator --cc --exe --build -j 2 -O2 -Wno-fatal --top-module kowsig_model \
+	  -Mdir build/model/obj -o ../kowsig_model model/kowsig_model.sv rtl/stimgen.sv model/harness.cpp > build/model/verilator.log 2>&1 \
+	  || { cat build/model/verilator.log; exit 1; }
 
 # Whole modulator at one corner
 
@@ -88,8 +95,30 @@ test: build unit
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-dtest trim model:
-	@echo "make $@: not built yet; it is listed in signoff/pending"; exit 2
+# Model bench at one corner, with its spectra plotted
+MODEL_CONFIG ?= signoff/kowsig.toml
+model: build plotter
+	@test -n "$(CORNER_NAME)" || { echo "make model: CORNER must be tt, ss, ff, ss_cold or ff_hot"; exit 2; }
+	$(TCLSH) scripts/model_plot.tcl build/signoff/$(basename $(notdir $(MODEL_CONFIG))).sim.model build/model/spectrum.png \
+	  signoff sim $(MODEL_CONFIG) model --corner $(CORNER_NAME) $(if $(TEMP),--at temp=$(TEMP))
+
+# Test-mode against normal-mode SNR on the model, ideal loop with input noise
+LEVEL ?= -6
+DELAY ?= 7
+NOISE_UV ?= 24
+dtest: build/model/kowsig_model plotter
+	$(TCLSH) scripts/dtest.tcl $(LEVEL) $(DELAY) $(NOISE_UV) build/dtest build/dtest/dtest.png
+
+# Trim tester on the model for one mismatch sample, its code checked on
+# transistors at 3.3 V and 27 C
+SEED ?= 1
+trim: build build/venv/bin/cocotb-config
+	$(TCLSH) tester/make_trim.tcl $(SEED)
+
+# Install cocotb for the trim tester into its own environment, which needs no HOME
+build/venv/bin/cocotb-config:
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet --no-cache-dir cocotb==2.1.0
 
 # Integrator 1 drawn from the kit's PCells, with a picture of it
 layout: build/layout/integ1.gds
@@ -106,3 +135,8 @@ crossings: wired
 
 clean:
 	rm -rf build
+
+# Stimulus generator through the stock OpenROAD flow, into build/flow/
+.PHONY: flow
+flow:
+	$(TCLSH) bench/stimgen_flow.tcl

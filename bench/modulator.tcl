@@ -5,6 +5,8 @@ set root [pwd]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts deck.tcl]
 source [file join $root scripts netlist.tcl]
+source [file join $root scripts model_blocks.tcl]
+source [file join $root scripts model_run.tcl]
 
 set warmup 16
 set record 256
@@ -118,6 +120,20 @@ wrdata $data $probes
     puts "modulator: integrator 1 rms swing [format %.1f [expr {[measure::rms_ac $swing] * 1e3}]] mV differential"
     puts "dc_error_mv = [format %.4f $error_mv]"
     puts "power_mw = [format %.4f [expr {($analog + $reference) * 1e3}]]"
+
+    # run the model's block decks at this corner
+    puts "modulator: model agreement, step ramp of integrator 1"
+    set started [clock milliseconds]
+    set step [blocks::step_run $root $folder $header $merged $env(SIGNOFF_VDD)]
+    set parameters [dict remove [blocks::step_parameters $step] integ1_leak]
+    puts "modulator: block decks took [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+    dict for {name value} $parameters { puts "modulator: model $name [format %.6g $value]" }
+
+    # drive the model from the record's state with its bits
+    set agreement [modelrun::agreement $folder $parameters $columns $vin $warmup [expr {$env(SIGNOFF_VDD) / 2.0}]]
+    puts "modulator: integrator 1 rms swing over 128 clocks [format %.2f [dict get $agreement transistor_mv]] mV on transistors, [format %.2f [dict get $agreement model_mv]] mV in the model driven by the record's bits"
+    puts "modulator: closed-loop model from the same state keeps [dict get $agreement bits_agree] of 128 bits (diagnostic)"
+    puts "swing_error_pct = [format %.3f [dict get $agreement swing_error_pct]]"
 } message]} {
     puts stderr "modulator: $message"
     exit 1

@@ -70,8 +70,10 @@ failing case. A second review of the plan added the cases S1 to S4.
      - high
      - The stimulus registers change on the rising edge of CLK, at the end
        of PH2, and settle through PH1.
-     - testmode bench (row test_mode_tone); the stimgen bench is listed in
-       signoff/pending
+     - stimgen bench (row stimgen_bench) checks that STIM_A and STIM_B
+       change only on a rising edge, and the planted fault
+       tests/faults/stimgen_falling_edge.patch fails it; testmode bench
+       (row test_mode_tone)
    * - D5
      - At ss, 3.0 V and -40 C the constant-gm currents fall to about 0.57 of
        typical, so a 120 uA OTA1 settles in 149 to 161 ns against 150 ns.
@@ -144,8 +146,8 @@ failing case. A second review of the plan added the cases S1 to S4.
      - medium
      - The generator reloads its resonator whenever LEVEL or FSEL changes,
        and once every tone period.
-     - stimgen check in the unit tests (a level and tone change without a
-       reset); the self-checking stimgen bench is listed in signoff/pending
+     - stimgen bench (row stimgen_bench), bit-exact against its reference
+       model through LEVEL, FSEL and idle changes without a reset
 
 Review of the first circuit
 ---------------------------
@@ -289,6 +291,23 @@ Review of the plan for the drawn core
      - bench/settle.sp includes the built netlists of those blocks itself,
        and signoff/kowsig.toml drops the copies of its own cells.
      - row settling in both configurations
+   * - P4
+     - The trim rows would not test the tester: a transistor bench that
+       bisects and checks its own code still prints a good residual for a
+       tester that inverts the sign bit or decides from one 256-bit sinc2
+       window.
+     - high
+     - bench/trim.tcl measures codes 0 and ±31 on transistors, passes the
+       sample's offset and mean steps to the cocotb tester on the model
+       (tester/), and measures the tester's code in the same ngspice
+       session, so residual_mv and drift_mv belong to that code. A
+       transistor bisection stays as a printed cross-check, and the run
+       fails when the two codes differ by more than one. The tester
+       averages 16 consecutive sinc2 outputs a code (at most 0.06 mV of
+       error).
+     - rows trim_residual, trim_range_up, trim_range_down and trim_drift,
+       six samples; tests/test_tester.tcl catches a tester with an
+       inverted sign bit and one that decides from one window
    * - P5
      - The extraction brings one device per gate finger (250 PSP instances
        in integrator 1 against 116), about 1.8 times the schematic's CPU

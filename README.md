@@ -82,7 +82,10 @@ You need these tools on the path:
 | IHP SG13G2 kit under `$PDK_ROOT` | Device models (sg13_hv, cap_cmim, rsil, rppd, rhigh), the PCells and rule decks of integrator 1's layout, and the sg13g2_stdcell driver of the test-mode bench |
 | KLayout with its Python module (`$PYTHON_EXE`) | The layout script of integrator 1 |
 | Magic and Netgen | Extraction and LVS, run by `signoff` |
-| Icarus Verilog | The stimulus generator under ngspice's d_cosim |
+| Icarus Verilog | The stimulus generator under ngspice's d_cosim, its self-checking bench and its reset test |
+| Verilator 5.046 | The real-number model, and the trim tester's own build of it under build/tester/ |
+| Python 3 with venv, and cocotb 2.1.0 from PyPI | The trim tester (make installs cocotb into build/venv, so it needs no HOME) |
+| OpenROAD flow scripts under /opt/orfs, with OpenROAD and Yosys (read_slang) | The stimulus generator's place and route |
 | tclsh 8.6, GNU make, patch | Benches, measurements and tests (`.ci/run` installs these from Debian when they are missing) |
 | gnuplot | The plot of `make sim` (installed from Debian's gnuplot-nox when it is missing) |
 
@@ -104,7 +107,8 @@ make test           # what CI runs: build, unit tests, signoff run, pending list
 | `make crossings` | The short block benches once at each crossing of the specification's ranges (see [Crossings](doc/crossings.md)); CI does not run it |
 | `make unit` | Tests of the measurement code, the trim search, the netlist steps and the deck helpers |
 | `make test` | Build, unit tests, `signoff run` on both configurations at the same time, then signoff/pending |
-| `make dtest`, `make trim`, `make model` | Not built yet: each stops with a message, and each is listed in signoff/pending |
+| `make trim SEED=4` | Codes 0 and ±31 of that mismatch sample on transistors, the cocotb tester on the model with that offset and those steps, and the tester's code checked on transistors at 3.3 V and 27 C. signoff runs samples 1 to SEED (at least two), about 9 CPU-minutes each |
+| `make flow` | The stimulus generator through the stock OpenROAD flow into build/flow/, printing route violations, slack at slow and fast and the derate (about 18 minutes on one thread) |
 
 ## Simulation conventions
 
@@ -118,7 +122,9 @@ The whole circuit's operating point never converges with ngspice here (capacitor
 
 bench/comparator.sp checks the comparator alone (resolution time, and decisions at ±0.5 mV and ±1 mV at VCMO and 0.45 V on either side of it). It is a design check that no row names, so it is not in the sign-off configuration and CI does not run it; `make crossings` runs it.
 
-The trim search runs on transistors. Its bench merges the extracted fingers as well, although it draws mismatch: the kit scales each device's threshold and mobility draw with 1/sqrt(m w l), so a merged device of N fingers (m = N) takes the same spread as the schematic's single instance of N fingers, and its length draw is the schematic's too. Its width draw (3 nm) applies to one finger's width rather than the whole device's, at most 0.04 % of a finger here. The unmerged extraction gives every finger its own draw, with the same spread in threshold over the whole device. Integrator 1 runs with the real clock generator, bias and level shifters, its input shorted through the bench's source impedance, and its DAC bit alternating each clock. Each mismatch sample powers up once, and every trim code is then measured on the running transient over four clocks, so the sample's mismatch holds for every code. Each power-up is followed by 24 clocks, because the output common modes and the summing nodes settle after the supply ramp, and the run fails if code 0 moves by more than 0.125 mV over the search. The model's cocotb tester, which will take this search over, is not built yet.
+The trim search runs on transistors. Its bench merges the extracted fingers as well, although it draws mismatch: the kit scales each device's threshold and mobility draw with 1/sqrt(m w l), so a merged device of N fingers (m = N) takes the same spread as the schematic's single instance of N fingers, and its length draw is the schematic's too. Its width draw (3 nm) applies to one finger's width rather than the whole device's, at most 0.04 % of a finger here. The unmerged extraction gives every finger its own draw, with the same spread in threshold over the whole device. Integrator 1 runs with the real clock generator, bias and level shifters, its input shorted through the bench's source impedance, and its DAC bit alternating each clock. Each mismatch sample powers up once, and every trim code is then measured on the running transient over four clocks, so the sample's mismatch holds for every code. Each power-up is followed by 24 clocks, because the output common modes and the summing nodes settle after the supply ramp, and the run fails if code 0 moves by more than 0.125 mV over the search.
+
+The cocotb tester (tester/) chooses the code. After codes 0, +31 and -31 are measured on transistors, it runs on the real-number model with that offset and the mean step of each sign, in test mode with the idle stimulus, and finds the sign-magnitude code from code 0 by successive approximation. It averages 16 consecutive sinc2 outputs (2,175 bits) a code, so its error is at most 0.06 mV, under a quarter step, where one 256-bit window errs by up to 0.94 mV. The bench then measures the tester's code on transistors in the same session, so residual_mv and drift_mv belong to that code. A transistor bisection still runs as a cross-check and reuses every code already measured, and the run fails when the two codes differ by more than one.
 
 ## Run time
 
@@ -157,6 +163,9 @@ Next steps, none of them tried yet: a faster solver setting for the records (rel
 | layout/ | integ1.py, the KLayout Python script that draws integrator 1 |
 | bench/ | ngspice decks, and the Tcl command benches for conversion, test mode, the test path, trim and OTA1 |
 | rtl/ | stimgen.sv |
+| model/ | The real-number model of the loop (SystemVerilog) and its Verilator harness |
+| tester/ | The cocotb trim tester and its make_trim.tcl driver |
+| flow/ | ORFS configuration, SDC, corner reports and report readers of the stimulus generator |
 | scripts/ | Wire-load and finger-merging steps, measurement procedures (decimation, sine fit, offset from drift, power), deck helpers, trim search, plots, crossings and the slot trial |
 | signoff/ | The locked limits (copied unchanged), the configurations of the whole macro (models) and of integrator 1 (analog), and the pending list |
 | tests/ | Unit tests, tests/cases/ (inputs written here), tests/faults/ (planted-fault patches) |

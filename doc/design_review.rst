@@ -19,20 +19,27 @@ failing case. A second review of the plan added the cases S1 to S4.
        between normal and test-mode SNR with a plain (1 - z^-1)^2 stimulus
        modulator, against the 3 dB limit.
      - high
-     - The stimulus modulator's NTF has an in-band zero pair and poles that
-       hold its out-of-band gain near 1.5. The NTF, tone and word lengths are
-       to be chosen on the model before the RTL is frozen, and the gap is to
-       be reported over several tones.
-     - Not built yet: ``make dtest`` and the model row test_mode_gap are
-       listed in signoff/pending.
+     - The stimulus modulator keeps an in-band zero pair (6.4 kHz) and poles
+       1 - 1.25 z^-1 + 0.5 z^-2 (out-of-band gain 1.45), and is cleared with
+       the resonator at every tone restart, so its error lies on harmonics
+       of the tone. On the ideal loop the mean gap is then 0.9 to 1.0 dB at
+       24 uV of input noise and 1.5 to 1.9 dB with kT/C noise alone (16
+       seeds of 1,048,576 points, four tones). With the corner's parameters
+       the model still gives about 4.2 dB at tt, because integrator 1 swings
+       to 2.0 to 2.3 V differential in test mode (D7). The row stays
+       unmet after three recorded attempts (design note "Test-mode gap and
+       the periodic stimulus").
+     - ``make dtest``; model row test_mode_gap at every corner, unmet and in
+       signoff/pending
    * - R2
      - Quantization alone is 39 uV in band at -3 dBFS (82.1 dB SQNR), so
        every other noise source must stay near 25 uV for 78 dB SNDR.
      - medium
      - Noise budget kept (kT/C 12.8 uV, OTA1 thermal 10 uV, flicker 10 uV,
        references 5 uV at 105 C). OTA1's input pair is sized for flicker.
-     - Not built yet: the model row sndr with its .noise estimate is listed
-       in signoff/pending.
+     - Model row sndr at every corner. The model bench prints the ideal
+       SQNR (83.4 dB with a 2.6 kHz tone) and its noise estimate (14.9 to
+       20.5 uV in band over the corners in the CI run of commit c40d2f6).
    * - D1
      - With the switches frozen for AC, the summing nodes and the CMFB
        sense nodes touch only capacitors, so the operating point is
@@ -99,9 +106,12 @@ failing case. A second review of the plan added the cases S1 to S4.
      - A plain stimulus modulator drives integrator 1 to 2.0 V differential
        in test mode at -6 dBFS, beyond the OTA's ±0.8 V a side.
      - medium
-     - The stimulus modulator with out-of-band gain near 1.5 (1.5 V peak in
-       the same study).
-     - Not built yet: ``make dtest`` is listed in signoff/pending
+     - Not fixed. Every generator NTF tried (out-of-band gain 1.23 to 1.52)
+       still takes integrator 1 to 2.0 V in most records, because the
+       three-level test input steps it by up to 1 V a clock. A change of
+       the test-mode input network or of the loop's scaling is needed.
+     - ``make dtest`` and the model bench print the peak; signoff/pending
+       row test_mode_swing
    * - N1
      - Sampled rows were thought to run at every corner.
      - none
@@ -185,7 +195,9 @@ waveforms with an ideal loop. C11 needs the model and is taken with it.
        pair. The ota1 bench prints the in-band input-referred noise from
        ``.noise`` (noise_uv, an estimate): 7.5 uV at tt, 6.4 to 8.8 uV over
        the corners (schematic, design note on OTA1 flicker noise).
-     - ota1 bench, figure noise_uv (unlocked, for the model)
+     - ota1 bench, figure noise_uv (unlocked); the model takes its PH2
+       noise from ``.noise`` of integrator 1 held in PH2 and the model
+       bench prints it (an estimate)
    * - C3
      - The test-mode tone row cannot see a miswired test path, because the
        delay filter passes fs/256 with -0.032 dB.
@@ -228,9 +240,12 @@ waveforms with an ideal loop. C11 needs the model and is taken with it.
        input by up to 60 % with every parameter right.
      - high
      - The conversion record saves both integrators' outputs, Y, YB and the
-       comparator's latch nodes, so the model can start from its state.
-       The open-loop comparison itself comes with the model.
-     - Not built yet: row model_agreement is listed in signoff/pending
+       comparator's latch nodes. After the record the bench runs the model's
+       step ramp at that corner and drives the model's integrators open loop
+       with the record's own bits for the 128 clocks after clock 16, from
+       the record's state there, noise off. A closed-loop model run from the
+       same state prints its bit agreement as a diagnostic.
+     - row model_agreement at every corner and input
    * - C8
      - The ota1 bench took its AC after eight clocks, with the output common
        mode still 50 to 80 mV off.
@@ -242,9 +257,12 @@ waveforms with an ideal loop. C11 needs the model and is taken with it.
    * - C9
      - The plan's leak formula overstated integrator 1's leak three times.
      - low
-     - Plan corrected. The model will derive its leak from the measured gain
-       and capacitor ratio.
-     - Not built yet: the model is listed in signoff/pending
+     - Plan corrected. The model derives its leak from Cs/Ci1 over OTA1's
+       gain against swing, as its step ramp reads them, and the bench prints
+       the ramp's own leak fit beside it as a check (too small for the fit
+       to resolve, design note "Model step ramp: run time and the gain it
+       reads").
+     - model bench; row model_agreement
    * - C10
      - PH1EB and PH2EB were driven but unused, and their 0.16 ns edges set
        the smallest time steps of the whole-circuit record.
@@ -255,6 +273,21 @@ waveforms with an ideal loop. C11 needs the model and is taken with it.
        solver). The whole-circuit decks use KLU, with the sparse solver as
        the fallback after a stall.
      - CI wall time and one clock's CPU time in the README
+   * - C11
+     - The first stimulus generator put harmonics at -66 dBc and a DC offset
+       of 2.3e-4 of full scale into its 2.5 kHz tone, and its own in-band
+       error added to the test-mode gap.
+     - high
+     - 19 fraction bits, a K for each tone and rounding throughout (SNR 86.9
+       and 87.0 dB against 87.4 and 87.3 dB for a floating-point generator of
+       the same NTF, design note "Stimulus generator harmonics and offset").
+       The modulator is then cleared at every tone restart, so the bitstream
+       repeats once a tone period and its error falls on harmonics. This
+       costs test-mode SNDR at 2.5 kHz (5.7 to 5.9 dB below normal mode),
+       so test mode measures SNR, not the modulator's distortion.
+     - stimgen bench (bit-exact reference model and a periodicity check);
+       ``make dtest`` prints the generator's own SNR; model row
+       test_mode_gap
 
 Review of the plan for the drawn core
 -------------------------------------
@@ -291,6 +324,15 @@ Review of the plan for the drawn core
      - bench/settle.sp includes the built netlists of those blocks itself,
        and signoff/kowsig.toml drops the copies of its own cells.
      - row settling in both configurations
+   * - P3
+     - A closed-loop model started from the transistor state keeps the same
+       bits only until one decision flips, and then follows another limit
+       cycle, so a correct model can fail the 5 % row.
+     - high
+     - The agreement figure drives the model's integrators open loop with
+       the record's own bits from the matched state, noise off. Closed-loop
+       bit agreement is printed as a diagnostic only.
+     - row model_agreement
    * - P4
      - The trim rows would not test the tester: a transistor bench that
        bisects and checks its own code still prints a good residual for a

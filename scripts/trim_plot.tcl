@@ -10,7 +10,8 @@ if {$output eq "" || [llength $logs] == 0} {
 }
 
 # collect the offset of every code at 27 C, sample by sample
-set table [file rootname $output].dat
+file mkdir [file join build plots]
+set table [file join build plots trim_transfer.dat]
 set handle [open $table w]
 set plots {}
 set index 0
@@ -38,7 +39,7 @@ foreach log $logs {
 close $handle
 
 # draw it
-set script [file rootname $output].gp
+set script [file join build plots trim_transfer.gp]
 set handle [open $script w]
 puts $handle "set terminal pngcairo size 640,420 font ',10'
 set output '$output'

@@ -28,11 +28,11 @@ INP, INN --> [integ1] ------> [integ2] ------> [comparator] --Y--> [leveldown] -
 | bias | netlist/bias.sp | Constant-gm bias with rppd resistor and start-up, IB1, IB2, VCMO divider |
 | levelup, leveldown | netlist/levelup.sp, netlist/leveldown.sp | VDDD to VDDA and back |
 | kowsig | netlist/kowsig.sp | Top level |
-| stimgen | rtl/stimgen.sv | Digital resonator and second-order 1-bit sigma-delta, two outputs DELAY clocks apart |
+| stimgen | rtl/stimgen.sv | Digital resonator and second-order 1-bit sigma-delta, cleared at every tone restart so that the bitstream repeats once a tone period, two outputs DELAY clocks apart |
 
 ## Results
 
-Integrator 1 is drawn, and every row simulates its extraction (capacitance only) with the other blocks as schematics with estimated wire loads (build/wired/). "Extracted" in the table means a bench that contains integrator 1; benches without it are marked "schematic". Every figure comes from the CI run of commit 7a9096f: `.ci/run` on a clean clone with an empty HOME, 2026-12-21, which ended with exit code 0 in 6,820 s (section "Run time"). Its verdicts were SIGNOFF PASS for integrator 1 (DRC, LVS, extraction, settling and the planted layout fault) and SIGNOFF OPEN for the macro, where every failed row is one that signoff/pending lists as not built yet.
+Integrator 1 is drawn, and every row simulates its extraction (capacitance only) with the other blocks as schematics with estimated wire loads (build/wired/). "Extracted" in the table means a bench that contains integrator 1; benches without it are marked "schematic". "Model" means the real-number model with the parameters that the model bench derived at that corner from short runs of the extracted integrator 1. Every figure comes from the CI run of commit c40d2f6: `.ci/run` on a clean clone with an empty HOME, 2026-12-22, which ended with exit code 0 in 7,464 s (section "Run time"). Its verdicts were SIGNOFF PASS for integrator 1 (DRC, LVS, extraction, settling and the planted layout fault) and SIGNOFF OPEN for the macro, whose one failed row, test_mode_gap, is on signoff/pending. All four planted faults of the macro were caught. The [datasheet](doc/datasheet.md) gives every figure at every corner.
 
 | Row | Limit | Value | Corner | Source |
 |---|---|---|---|---|
@@ -40,7 +40,7 @@ Integrator 1 is drawn, and every row simulates its extraction (capacitance only)
 | ota1_phase_margin | at least 60 deg | 78.8 deg (79.3 at tt, 79.8 at ss_cold) | ff_hot | extracted |
 | ota1_cm_phase_margin | at least 60 deg | 88.8 deg (89.3 at tt, 89.8 at ff_hot) | ss_cold | extracted |
 | ota1_gain_swing (own) | at least 60 dB | 69.7 dB (69.9 at tt and ss_cold) | ff_hot | extracted |
-| ota1_gain_swing_low_supply (own) | at least 60 dB | 67.2 dB | ff_hot, 3.0 V | extracted |
+| ota1_gain_swing_low_supply (own) | at least 60 dB | 67.3 dB | ff_hot, 3.0 V | extracted |
 | ota2_phase_margin | at least 60 deg | 82.8 deg (83.3 at tt, 83.7 at ss_cold) | ff_hot | schematic |
 | ota2_cm_phase_margin | at least 60 deg | 70.3 deg (71.0 at tt, 71.6 at ff_hot) | ss_cold | schematic |
 | ota2_gain_swing (own) | at least 40 dB | 59.5 dB (62.2 at tt, 62.8 at ff_hot) | ss_cold | schematic |
@@ -52,18 +52,24 @@ Integrator 1 is drawn, and every row simulates its extraction (capacitance only)
 | test_path (own) | at most 2 % | 0.85 % (0.77 at tt, 0.60 at ff_hot) | ss_cold | extracted |
 | conversion | at most 3 mV | 1.20 mV at ff_hot and 0.6 V; at tt 0.90, 0.78 and 0.83 mV, at ss_cold 0.66, 0.54 and 0.83 mV, at ff_hot 1.03, 1.03 and 1.20 mV (-0.7, 0.05 and 0.6 V) | all nine points | extracted |
 | power | at most 1.6 mW | 1.235 mW (1.183 mW from VDDA, 0.052 mW from the references) | tt, 0.05 V | extracted |
-| test_mode_tone | at most 0.1 dB | 0.0025 dB | tt | extracted |
-| trim_range_up, trim_range_down, trim_residual, trim_drift (stretch) | at least 15 mV, at least 15 mV, at most 1 mV, at most 1 mV | reach up 17.13 to 17.23 mV, reach down 16.82 to 16.90 mV, residual 0.05 to 0.27 mV, drift 0.07 to 0.38 mV, every sample measured | tt, six samples | extracted |
-| sndr, test_mode_gap, model_agreement | | not built | | model; pending |
-| stimgen bench and flow rows | | not built | | pending |
+| test_mode_tone | at most 0.1 dB | 0.0019 dB | tt | extracted |
+| trim_range_up, trim_range_down, trim_residual, trim_drift (stretch) | at least 15 mV, at least 15 mV, at most 1 mV, at most 1 mV | reach up 17.13 to 17.23 mV, reach down 16.82 to 16.90 mV, residual 0.05 to 0.40 mV at the cocotb tester's code, drift 0.07 to 0.38 mV, every sample measured | tt, six samples | extracted, tester on the model |
+| sndr | at least 78 dB | 80.6 dB (81.3 at ss_cold, 81.0 at ff_hot); ideal-loop SQNR 83.4 dB | tt | model |
+| test_mode_gap, test_mode_gap_stretch | at most 3 dB, at most 1.8 dB | 4.16 dB (3.50 at ss_cold, 2.95 at ff_hot), missed at tt and ss_cold and listed in signoff/pending | tt | model |
+| model_agreement | at most 5 % | 0.151 % at tt and -0.7 V; 0.011 to 0.107 % at the other eight points | tt, -0.7 V | model against extracted |
+| stimgen_bench, stimgen_reset | 0 failures, 0 unknown outputs | 0 and 0 (82,290 clocks against the reference model, five reset runs) | none | RTL, Icarus |
+| stimgen_route | 0 | 0 | slow and fast Liberty | routed layout |
+| stimgen_setup_slow, stimgen_setup_fast | at least 0 ns | 174.18 and 174.72 ns | slow, fast | routed layout, flow's parasitics |
+| stimgen_hold_slow, stimgen_hold_fast | at least 0 ns | 0.549 and 0.099 ns | slow, fast | routed layout, flow's parasitics |
+| stimgen_derate | at least 5 % | 5 % early and late | | flow's final SDC |
 
-The test-mode tone error read 0.043 dB in `signoff sim` of testmode before the VCMO divider was cut to a quarter of its resistance (commit 7a9096f) and 0.0025 dB in the CI run after it. The faster common-mode start-up is a likely cause, because the measured window starts at clock 16 of the record, right after the power-up, but no run was made to separate it from the other changes.
+The test-mode tone error read 0.043 dB in `signoff sim` of testmode before the VCMO divider was cut to a quarter of its resistance (commit 7a9096f), 0.0025 dB in the CI run after it, and 0.0019 dB with the stimulus generator of commit c40d2f6. The faster common-mode start-up is a likely cause, because the measured window starts at clock 16 of the record, right after the power-up, but no run was made to separate it from the other changes.
 
 ![Integrator 1 output and bitstream](doc/modulator_tt.png)
 
 The figure shows integrator 1's differential output and the bitstream BS over the whole conversion record at tt with a 0.05 V input, drawn by `make sim` on a fresh clone of commit 5dff410 with an empty HOME on 2026-12-21 (extracted integrator 1, the other blocks schematic). That run printed dc_error_mv = 0.659 and power_mw = 1.208. It predates the quarter-resistance VCMO divider of commit 7a9096f, and was not drawn again after it. The first microsecond is the supply ramp. `make sim` draws the same plot for any corner.
 
-OTA1's gain falls from 73.5 dB at the balanced point to 69.8 dB with the outputs 0.8 V off VCMO at tt, and to 67.3 dB at ff_hot and 3.0 V (ota1 bench on the extracted integrator, gain_0_db and gain_08_db). The model must follow that curve when it is built.
+OTA1's gain falls from 73.5 dB at the balanced point to 69.8 dB with the outputs 0.8 V off VCMO at tt, and to 67.3 dB at ff_hot and 3.0 V (ota1 bench on the extracted integrator, gain_0_db and gain_08_db). The model follows OTA1's gain against swing, but reads it from its own step ramp at each corner as the ratio of output to summing-node voltage, because that large-signal ratio is what sets the summing node's charge in the model's integrator equation. At tt the ramp reads 73.4, 73.3 and 72.5 dB at 0, 0.4 and 0.8 V a side, where the ota1 bench's small-signal gains are 73.5, 73.0 and 69.9 dB. A scratch model run at tt with the ota1 bench's curve in place of the ramp's gave an SNDR of 81.1 to 81.5 dB over three noise seeds, against 80.2 to 81.3 dB with the ramp's (2026-12-22, model with the parameters of a `signoff sim` model run at tt).
 
 ## Integrator 1 layout
 
@@ -84,6 +90,7 @@ You need these tools on the path:
 | Magic and Netgen | Extraction and LVS, run by `signoff` |
 | Icarus Verilog | The stimulus generator under ngspice's d_cosim, its self-checking bench and its reset test |
 | Verilator 5.046 | The real-number model, and the trim tester's own build of it under build/tester/ |
+| tcllib | Spectra of the model (math::fourier); `.ci/run` installs it from Debian |
 | Python 3 with venv, and cocotb 2.1.0 from PyPI | The trim tester (make installs cocotb into build/venv, so it needs no HOME) |
 | OpenROAD flow scripts under /opt/orfs, with OpenROAD and Yosys (read_slang) | The stimulus generator's place and route |
 | tclsh 8.6, GNU make, patch | Benches, measurements and tests (`.ci/run` installs these from Debian when they are missing) |
@@ -107,6 +114,8 @@ make test           # what CI runs: build, unit tests, signoff run, pending list
 | `make crossings` | The short block benches once at each crossing of the specification's ranges (see [Crossings](doc/crossings.md)); CI does not run it |
 | `make unit` | Tests of the measurement code, the trim search, the netlist steps and the deck helpers |
 | `make test` | Build, unit tests, `signoff run` on both configurations at the same time, then signoff/pending |
+| `make model` | The model bench at one corner (CORNER=tt by default) through signoff sim: a step ramp and a .noise run of integrator 1, then SNDR and the test-mode gap on the model, with spectra in build/model/spectrum.png |
+| `make dtest LEVEL=-6 DELAY=7` | Test-mode against normal-mode SNR on the ideal model with input noise (NOISE_UV=24 in band by default), swept over DELAY 0 to 15, with the generator's own SNR and build/dtest/dtest.png |
 | `make trim SEED=4` | Codes 0 and ±31 of that mismatch sample on transistors, the cocotb tester on the model with that offset and those steps, and the tester's code checked on transistors at 3.3 V and 27 C. signoff runs samples 1 to SEED (at least two), about 9 CPU-minutes each |
 | `make flow` | The stimulus generator through the stock OpenROAD flow into build/flow/, printing route violations, slack at slow and fast and the derate (about 18 minutes on one thread) |
 
@@ -143,6 +152,8 @@ The CI run of commit 7a9096f, `.ci/run` on a clean clone with an empty HOME on t
 
 Where the time went, from the run's own logs: the nine conversion records and the test-mode record set the end, The record at tt and 0.05 V had used 1,961 s of CPU after 80 minutes, about 0.4 of a core, while the trim samples and the ota1 bench still ran, and about 0.8 of a core after that. The six trim samples took 1,799 to 1,821 s of CPU each, and the test-path bench 919 to 958 s of wall time a corner. The ten records alone need about 590 CPU-minutes at 12.5 s a clock, 74 minutes of the eight cores, so CI cannot come within 90 minutes while they run at that cost, whatever the other rows take.
 
+The CI run of commit c40d2f6, `.ci/run` on a clean clone with an empty HOME on 2026-12-22, ended with exit code 0 in 7,464 s (124 minutes). It added the model bench at three corners (698 to 940 s of block runs each under CI's load), the model agreement inside each conversion record (a step ramp of 132 to 317 s of ngspice), the stimulus generator's bench and flow, and the planted model fault, whose three model bench runs took most of the 731 s that the macro's faults needed. The conversion records took 6,112 to 6,423 s of ngspice and the test-mode record 6,651 s, and the six trim samples 1,733 to 1,764 s of CPU each. `make dtest` and a model sweep of SNDR against level also ran on one core beside it for about 40 minutes, so the run is a few minutes longer than CI alone. The ota1 bench now merges the extracted fingers (116 MOS instances in place of 250) and keeps its 48-clock transient, because 36 clocks left the integrator 2 load moving 6.7 mV at ff_hot against its 5 mV bound (design note on settled transients and 1 Gohm ties).
+
 The runs that led here, each recorded in the design note "CI time-out with the extracted integrator in the test-mode record":
 
 | Commit | Change | Outcome |
@@ -152,8 +163,9 @@ The runs that led here, each recorded in the design note "CI time-out with the e
 | 71245db | The trim bench merges with one mismatch draw a device | CI failed after 7,028 s: the test-path bench, a plain unmerged deck, did not end at ss_cold within its 45 minutes |
 | 7721edf | The test-path bench merges and takes KLU (149 s at ss_cold alone) | Clean-clone run stopped by hand after about 88 minutes to free the machine for the next change; its records were at 160 of 272 clocks |
 | 7a9096f | VCMO divider at a quarter of its resistance, trim warm-up 24 clocks instead of 30 | Green in 6,820 s |
+| c40d2f6 | The ota1 bench merges its fingers; the model, the tester, the generator's flow and the model fault are added | Green in 7,464 s |
 
-Next steps, none of them tried yet: a faster solver setting for the records (reltol 1e-3 or trtol 14 halve the time points but stalled on clock edges, and the stall's cause was not found), the ota1 bench with merged fingers and a 36-clock transient (its integrator 2 load settled within 5 mV after 31 clocks at ff_hot and 3.0 V in a scratch run, not within 24), and the settle bench with merged fingers.
+Next steps: a faster solver setting for the records (reltol 1e-3 or trtol 14 halve the time points but stalled on clock edges; the stall was reproduced at the same instant in two runs, and the kit's PSP 103 source has no `$limit` for ngspice to limit Newton steps with, but the failing device was not found), the settle bench with merged fingers, and a shorter model bench block run in the conversion records.
 
 ## Repository
 
@@ -169,4 +181,4 @@ Next steps, none of them tried yet: a faster solver setting for the records (rel
 | scripts/ | Wire-load and finger-merging steps, measurement procedures (decimation, sine fit, offset from drift, power), deck helpers, trim search, plots, crossings and the slot trial |
 | signoff/ | The locked limits (copied unchanged), the configurations of the whole macro (models) and of integrator 1 (analog), and the pending list |
 | tests/ | Unit tests, tests/cases/ (inputs written here), tests/faults/ (planted-fault patches) |
-| doc/ | Design-review record, crossings page, design notes and the plots of this page |
+| doc/ | Datasheet with its curves, design-review record, crossings page, design notes and the plots of this page |

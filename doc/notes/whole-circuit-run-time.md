@@ -37,3 +37,7 @@ Solver settings tried on the same six clocks after a power-up at reltol 1e-4 (CP
 Every stall came about 27 ns after a rising CLK edge, where the clock generator's late phase-1 tap switches and PH1 and STROBE rise, and every one reported node VDDA with the step cut to 1.25e-20 s. A step cut that far that still does not converge points at numerical noise rather than at the circuit, such as currents through the milliohm bulk resistors inside each device, but the stalling device was not found. Gear at reltol 5e-4 stays, since it is the only setting that has run every record to its end.
 
 With the test-mode record at the default trtol and every run started at once, the whole CI run on a clean clone of commit 86c37de ended in 5,133 s (schematic figures), with each conversion record at about 50 CPU-minutes and the test-mode record just under an hour; the test-mode tone gain error was 0.044 dB.
+
+## Third look (2026-12-22)
+
+The stall was reproduced on the conversion deck of the CI run of commit 7a9096f (extracted integrator 1, fingers merged, tt, 0.6 V, KLU, reltol 1e-4 up to 2 us and 1e-3 after it). It came at exactly the same instant, 3.98273 us, in two runs, 27 ns after a rising CLK edge, with the step cut to 1.25e-20 s at node VDDA. A dump of every node up to the stall showed the clock generator's phase-1 chain switching at that point and no node outside the supply range except two NOR2 inner nodes about 0.2 V above VDDA. The kit's PSP 103 Verilog-A source uses no `$limit`, so ngspice cannot limit that device's Newton steps. That may be the cause, but the failing device was not found, and the records keep gear at reltol 5e-4.

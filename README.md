@@ -69,7 +69,7 @@ The test-mode tone error read 0.043 dB in `signoff sim` of testmode before the V
 
 The figure shows integrator 1's differential output and the bitstream BS over the whole conversion record at tt with a 0.05 V input, drawn by `make sim` on a fresh clone of commit 5dff410 with an empty HOME on 2026-12-21 (extracted integrator 1, the other blocks schematic). That run printed dc_error_mv = 0.659 and power_mw = 1.208. It predates the quarter-resistance VCMO divider of commit 7a9096f, and was not drawn again after it. The first microsecond is the supply ramp. `make sim` draws the same plot for any corner.
 
-OTA1's gain falls from 73.5 dB at the balanced point to 69.8 dB with the outputs 0.8 V off VCMO at tt, and to 67.3 dB at ff_hot and 3.0 V (ota1 bench on the extracted integrator, gain_0_db and gain_08_db). The model follows OTA1's gain against swing, but reads it from its own step ramp at each corner as the ratio of output to summing-node voltage, because that large-signal ratio is what sets the summing node's charge in the model's integrator equation. At tt the ramp reads 73.4, 73.3 and 72.5 dB at 0, 0.4 and 0.8 V a side, where the ota1 bench's small-signal gains are 73.5, 73.0 and 69.9 dB. A scratch model run at tt with the ota1 bench's curve in place of the ramp's gave an SNDR of 81.1 to 81.5 dB over three noise seeds, against 80.2 to 81.3 dB with the ramp's (2026-12-22, model with the parameters of a `signoff sim` model run at tt).
+OTA1's gain falls from 73.5 dB at the balanced point to 69.8 dB with the outputs 0.8 V off VCMO at tt, and to 67.3 dB at ff_hot and 3.0 V (ota1 bench on the extracted integrator, gain_0_db and gain_08_db). The model follows OTA1's gain against swing, but reads it from its own step ramp at each corner as the ratio of output to summing-node voltage, because that large-signal ratio is what sets the summing node's charge in the model's integrator equation. The ramp takes integrator 1 to ±1.5 V differential, so its figure at 0.8 V a side comes from a fit that reaches slightly past its last point. At tt the ramp reads 73.4, 73.3 and 72.5 dB at 0, 0.4 and 0.8 V a side, where the ota1 bench's small-signal gains are 73.5, 73.0 and 69.9 dB. A scratch model run at tt with the ota1 bench's curve in place of the ramp's gave an SNDR of 81.1 to 81.5 dB over three noise seeds, against 80.2 to 81.3 dB with the ramp's (2026-12-22, model with the parameters of a `signoff sim` model run at tt).
 
 ## Integrator 1 layout
 

@@ -123,9 +123,12 @@ build/venv/bin/cocotb-config:
 # Integrator 1 drawn from the kit's PCells, with a picture of it
 layout: build/layout/integ1.gds
 
+# The kit's PCell library rewrites fixed files under /tmp as it loads, so two
+# layouts built at once (signoff's planted faults run side by side) break each
+# other. A lock under /tmp lets one build load the library at a time.
 build/layout/integ1.gds: layout/integ1.py
 	mkdir -p $(@D)
-	$(or $(PYTHON_EXE),python3) layout/integ1.py $@ doc/integ1_layout.png
+	flock /tmp/kowsig_pcell.lock $(or $(PYTHON_EXE),python3) layout/integ1.py $@ doc/integ1_layout.png
 
 # Short block benches once at the crossings of the specification's ranges,
 # from a scratch configuration under build/crossings/ that CI never runs

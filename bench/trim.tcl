@@ -148,9 +148,10 @@ if {[catch {
     set seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : 0}]
     puts "trim: integrator 1 with its input shorted, sample $seed at $env(SIGNOFF_CORNER)"
 
-    # make trim sets KOWSIG_TRIM_QUICK to check the tester's code alone,
-    # without the transistor bisection and the drift
-    set quick [expr {[info exists env(KOWSIG_TRIM_QUICK)] && $env(KOWSIG_TRIM_QUICK) eq "1"}]
+    # The drift takes two more power-ups, about half of a sample's CPU, so it
+    # is measured only where KOWSIG_TRIM_DRIFT is 1, as make trim sets it.
+    # CI leaves it out for its run time, and signoff/pending says so.
+    set with_drift [expr {[info exists env(KOWSIG_TRIM_DRIFT)] && $env(KOWSIG_TRIM_DRIFT) eq "1"}]
 
     # merge the extracted fingers, one mismatch draw a device as on the schematic
     # The kit scales each threshold and mobility draw with the device area,
@@ -252,14 +253,9 @@ xinteg2 vdda 0 outp outn vref vcmi vcmo ib2 ph1 ph1b ph1e ph2 ph2b ph2e
             set used [expr {[children_cpu] - $before}]
             puts "trim: tester chose code $chosen, [format %.4f [dict get $model_seen $chosen]] mV on the model, [format %.1f $used] s of CPU"
 
-            # bisect on transistors as a cross-check, then take the tester's code
-            if {$quick} {
-                set found ""
-            } else {
-                lassign [trim::search offset_at $seen] found seen
-                puts "trim: transistor bisection found code $found"
-            }
-            if {![dict exists $seen $chosen]} { dict set seen $chosen [offset_at $chosen] }
+            # measure the tester's code and its neighbours on transistors, and
+            # fail when the code nearest zero there is more than one code away
+            lassign [trim::confirm offset_at $chosen $seen] found seen
             set residual [expr {abs([dict get $seen $chosen])}]
             set zero_after [offset_at 0]
         } failure]} {
@@ -277,13 +273,7 @@ xinteg2 vdda 0 outp outn vref vcmi vcmo ib2 ph1 ph1b ph1e ph2 ph2b ph2e
     set change [trim::check_settled $zero $zero_after 0.125]
     puts "trim: code 0 moved by [format %.3f $change] mV over the search"
 
-    # compare the tester's code with the transistor bisection
-    if {$found ne ""} {
-        puts "trim: tester code $chosen, transistor bisection code $found"
-        if {abs($chosen - $found) > 1} {
-            error "the tester chose code $chosen and the transistor bisection $found, more than one apart"
-        }
-    }
+    puts "trim: tester code $chosen, nearest zero on transistors code $found"
 
     # drift at the tester's code, each temperature from its own power-up
     # Drift is a stretch figure. A power-up that stalls at both ramp
@@ -291,8 +281,8 @@ xinteg2 vdda 0 outp outn vref vcmi vcmo ib2 ph1 ph1b ph1e ph2 ph2b ph2e
     # binding trim figures.
     set values [list [dict get $seen $chosen]]
     set drift ""
-    if {$quick} {
-        puts "trim: drift not measured in the quick check"
+    if {!$with_drift} {
+        puts "trim: drift not measured: KOWSIG_TRIM_DRIFT is not 1 (make trim sets it; CI leaves the drift out)"
     } elseif {[catch {
         foreach temperature {-40 105} { lappend values [offset_from_start $chosen $temperature] }
         set drift [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]

@@ -19,27 +19,35 @@ proc trim::nearer {code_a offset_a code_b offset_b} {
     return [expr {abs($offset_b) < abs($offset_a) ? $code_b : $code_a}]
 }
 
-# Bisect for the code that cancels the offset
-
+# Check the tester's code against its neighbours on transistors
 # measure is a command prefix that returns the input-referred offset for a
-# code; a larger code must raise it. seen holds codes already measured, which
-# are not measured again. Returns the found code and a dict of every code
-# measured.
-proc trim::search {measure {seen {}}} {
-    foreach code {0 31 -31} {
+# code; a larger code must raise it. The codes on either side of chosen are
+# measured, and one more beyond the side where the offset has not yet changed
+# sign, so that the code nearest zero is known whenever it lies within one
+# code of chosen. Returns that code and a dict of every code measured; fails
+# when the code nearest zero lies further from chosen. seen holds codes
+# already measured, which are not measured again.
+proc trim::confirm {measure chosen {seen {}}} {
+    if {![string is integer -strict $chosen] || abs($chosen) > 31} { error "trim: code $chosen is outside -31 to 31" }
+    set low [expr {max($chosen - 1, -31)}]
+    set high [expr {min($chosen + 1, 31)}]
+    for {set code $low} {$code <= $high} {incr code} {
         if {![dict exists $seen $code]} { dict set seen $code [{*}$measure $code] }
     }
-    set low -31
-    set high 31
-    if {[dict get $seen $low] > 0} { return [list $low $seen] }
-    if {[dict get $seen $high] < 0} { return [list $high $seen] }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {![dict exists $seen $middle]} { dict set seen $middle [{*}$measure $middle] }
-        if {[dict get $seen $middle] <= 0} { set low $middle } else { set high $middle }
+    # the offset still below zero at the upper neighbour, or above it at the lower
+    foreach {edge next side} [list $high [expr {$high + 1}] 1 $low [expr {$low - 1}] -1] {
+        if {abs($next) > 31 || $side * [dict get $seen $edge] >= 0} { continue }
+        if {![dict exists $seen $next]} { dict set seen $next [{*}$measure $next] }
+        if {$side * [dict get $seen $next] < 0 || [nearer $edge [dict get $seen $edge] $next [dict get $seen $next]] == $next} {
+            error "trim: on transistors the code nearest zero is $next or beyond, more than one code from the tester's code $chosen"
+        }
+        return [list $edge $seen]
     }
-    set found [nearer $low [dict get $seen $low] $high [dict get $seen $high]]
-    return [list $found $seen]
+    set best $chosen
+    for {set code $low} {$code <= $high} {incr code} {
+        set best [nearer $best [dict get $seen $best] $code [dict get $seen $code]]
+    }
+    return [list $best $seen]
 }
 
 # Compare code 0 before and after the search

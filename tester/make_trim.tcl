@@ -17,10 +17,11 @@ set folder [file join $out spec trim tt_sample_$sample]
 set log [file join $folder command.log]
 file delete -force $out
 
-# Start the bench in its quick mode: codes 0 and +-31 on transistors, the
-# tester on the model, and the tester's code checked in the same session.
+# Run the whole bench: codes 0 and +-31 on transistors, the tester on the
+# model, the tester's code and its neighbours checked in the same session,
+# and the drift at that code from power-ups at -40 and 105 C, which CI leaves out.
 puts "make trim: sample $sample, running samples 1 to $samples of the trim bench at tt on $cores cores"
-set env(KOWSIG_TRIM_QUICK) 1
+set env(KOWSIG_TRIM_DRIFT) 1
 set command [list signoff sim signoff/kowsig.toml trim --corner tt --samples $samples -j $cores --out $out]
 set channel [open "|$command 2>@1" r]
 fconfigure $channel -blocking 0
@@ -71,5 +72,10 @@ if {![regexp -line {^trim: tester chose code (-?\d+)} $text -> code] || ![regexp
     exit 1
 }
 puts "make trim: sample $sample, tester code $code, offset [format %.3f $residual] mV on transistors at that code (3.3 V, 27 C)"
+if {[regexp -line {^drift_mv = (\S+)$} $text -> drift]} {
+    puts "make trim: sample $sample, drift [format %.3f $drift] mV from -40 to 105 C at that code"
+} else {
+    puts "make trim: sample $sample, drift not measured, see $log"
+}
 if {$status} { puts "make trim: signoff sim ended with a failure, see its table above" }
 exit $status

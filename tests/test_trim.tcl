@@ -1,4 +1,4 @@
-# Trim search tests
+# Trim code tests
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here harness.tcl]
@@ -25,26 +25,6 @@ harness::case "nearer code in both orders" {
     if {[trim::nearer 4 -0.1 3 0.4] != 4} { error "picked the farther code" }
 }
 
-harness::case "search cancels a positive offset" {
-    lassign [trim::search {linear 7.3 0.5}] found seen
-    if {$found != -15} { error "found $found, want -15" }
-}
-
-harness::case "search cancels a negative offset" {
-    lassign [trim::search {linear -4.1 0.5}] found seen
-    if {$found != 8} { error "found $found, want 8" }
-}
-
-harness::case "search stops at the end of the range" {
-    lassign [trim::search {linear 20.0 0.5}] found seen
-    if {$found != -31} { error "found $found, want -31" }
-}
-
-harness::case "search measures few codes" {
-    lassign [trim::search {linear 1.2 0.5}] found seen
-    if {[dict size $seen] > 10} { error "measured [dict size $seen] codes" }
-}
-
 # Count the calls of a measurement
 proc counted {offset step code} {
     global calls
@@ -52,15 +32,47 @@ proc counted {offset step code} {
     return [linear $offset $step $code]
 }
 
-harness::case "search reuses codes already measured" {
+harness::case "confirm keeps a tester code that is the nearest" {
     global calls
     set calls {}
-    set seen [dict create 0 [linear 2.2 0.5 0] 31 [linear 2.2 0.5 31] -31 [linear 2.2 0.5 -31]]
-    lassign [trim::search {counted 2.2 0.5} $seen] found seen
-    if {$found != -4} { error "found $found, want -4" }
-    foreach code {0 31 -31} {
-        if {$code in $calls} { error "code $code was measured again" }
-    }
+    lassign [trim::confirm {counted 7.3 0.5} -15] best seen
+    if {$best != -15} { error "best $best, want -15" }
+    if {[lsort -integer $calls] ne {-16 -15 -14}} { error "measured $calls" }
+}
+
+harness::case "confirm finds the neighbour one code off" {
+    # the offset crosses zero between codes 8 and 9, nearer 8
+    lassign [trim::confirm {linear -4.1 0.5} 9] best seen
+    if {$best != 8} { error "best $best, want 8" }
+    lassign [trim::confirm {linear -4.1 0.5} 7] best seen
+    if {$best != 8} { error "best $best, want 8" }
+}
+
+harness::case "confirm fails two codes off in either direction" {
+    harness::fails { trim::confirm {linear -4.1 0.5} 6 } "*nearest zero is 8 or beyond*tester's code 6*"
+    harness::fails { trim::confirm {linear -4.1 0.5} 10 } "*nearest zero is 8 or beyond*tester's code 10*"
+    harness::fails { trim::confirm {linear -4.1 0.5} 0 } "*nearest zero is 2 or beyond*"
+}
+
+harness::case "confirm at the ends of the range" {
+    lassign [trim::confirm {linear 20.0 0.5} -31] best seen
+    if {$best != -31} { error "best $best, want -31" }
+    if {[dict exists $seen -32]} { error "measured a code outside the range" }
+    lassign [trim::confirm {linear -20.0 0.5} 30] best seen
+    if {$best != 31} { error "best $best, want 31" }
+}
+
+harness::case "confirm reuses codes already measured" {
+    global calls
+    set calls {}
+    set seen [dict create -4 [linear 2.2 0.5 -4] 0 [linear 2.2 0.5 0]]
+    lassign [trim::confirm {counted 2.2 0.5} -4 $seen] best seen
+    if {$best != -4} { error "best $best, want -4" }
+    if {-4 in $calls} { error "code -4 was measured again" }
+}
+
+harness::case "confirm refuses a code outside the range" {
+    harness::fails { trim::confirm {linear 0 0.5} 32 } "*outside*"
 }
 
 harness::case "tester result is read" {

@@ -33,6 +33,9 @@ if {[catch {
     # run the noise decks of integrator 1 in each phase
     set noise [blocks::noise_parameters $root $folder $header $merged $vdd [dict get $measured integ1_gain] $columns]
     set measured [dict merge $measured $noise]
+
+    # run the comparator's servo deck for its offset
+    dict set measured comparator_offset_mv [blocks::comparator_offset $root $folder $header $netlist]
     set block_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
     # report the derived parameters

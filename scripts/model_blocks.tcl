@@ -269,7 +269,7 @@ proc blocks::step_parameters {columns} {
 }
 
 # Noise estimates a sample, input-referred and differential
-
+#
 # PH2 comes from .noise of integrator 1 held in PH2, tied at the step ramp's
 # values at the end of its last PH2: the total output noise over 1 Hz to
 # 1 GHz is sampled once a clock, and the output noise over 100 Hz to 10 kHz,
@@ -277,51 +277,138 @@ proc blocks::step_parameters {columns} {
 # oversampling ratio). The summing-node noise left on Cs at the end of PH2 is
 # the part that the integrator keeps, and it reaches the output through
 # 1/beta = 1 + Cs/Ci1, so the output noise is divided by 1 + a to refer it to
-# the input (summing-node parasitics neglected). PH1 is the sampling
-# capacitors' kT/C, computed for 1 pF a side, because the extraction labels
-# no sampling-capacitor plate to probe.
+# the input (summing-node parasitics neglected). PH1 comes from .noise of
+# integrator 1 held in PH1, tied at the step ramp's values at the end of its
+# last PH1: the total noise across the sampling capacitors, which PH2 carries
+# onto Ci1 one for one as input-referred voltage. Both totals are sampled
+# values, so each is one sample a clock, white over the band.
 proc blocks::noise_parameters {root folder header merged vdd gain columns} {
     variable pattern
     set last [expr {[llength $pattern] - 1}]
-    set at [deck::instants $last 1 0.98]
+    # PH1: end of the last PH1 (0.45 of the clock); PH2: late in the last PH2
+    set plates [sampling_nets $merged]
+    lassign [dict get $plates lp] lp1 lp2
+    lassign [dict get $plates ln] ln1 ln2
+    set extra [list @LP1@ $lp1 @LP2@ $lp2 @RSP@ [dict get $plates rsp] @LN1@ $ln1 @LN2@ $ln2 @RSN@ [dict get $plates rsn]]
+    set ph1_totals [noise_run $root $folder $header $merged [deck::hold_instants $last 1] $columns model_noise_ph1.sp noise_ph1 1 $extra]
+    set ph2_totals [noise_run $root $folder $header $merged [deck::instants $last 1 0.98] $columns model_noise.sp noise 2]
+    lassign $ph2_totals broadband inband
+    set ph1 [lindex $ph1_totals 0]
+    set ratio 128.0
+    set ph2 [expr {sqrt($broadband ** 2 + $ratio * $inband ** 2) / (1 + $gain)}]
+    set kelvin [expr {$::env(SIGNOFF_TEMP) + 273.15}]
+    set ktc [expr {sqrt(2 * 1.380649e-23 * $kelvin / 1e-12)}]
+    puts "noise: PH1 [format %.1f [expr {$ph1 * 1e6}]] uV across the sampling capacitors, against kT/C of [format %.1f [expr {$ktc * 1e6}]] uV for 1 pF a side"
+    set total_inband [expr {sqrt(($ph1 ** 2 + $ph2 ** 2) / $ratio)}]
+    return [dict create noise_ph1_uv [expr {$ph1 * 1e6}] noise_ph2_uv [expr {$ph2 * 1e6}] noise_inband_uv [expr {$total_inband * 1e6}]]
+}
+
+# Nets of the sampling capacitors in the extracted integrator 1, found by
+# connectivity, since a layout fault's extraction names only the nets that
+# the top cell labels: each side's two 0.5 pF halves (cap_cmim 18.2 um
+# square) share their right plate, and that side's PH2 switch joins the
+# right plate to the labelled summing node. Returns a dict of rsp, rsn and
+# the left plates lp and ln, two each.
+proc blocks::sampling_nets {path} {
+    set text [slurp $path]
+    if {![regexp -nocase {\n\.subckt integ1 .*?\n\.ends} $text body]} { error "blocks: no integ1 subcircuit in $path" }
+    set caps {}
+    set switches {}
+    foreach line [split $body \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 3] eq "cap_cmim" && [lsearch -exact $words l=18.2u] >= 0 && [lsearch -exact $words w=18.2u] >= 0} {
+            lappend caps [lrange $words 1 2]
+        } elseif {[string match *_nmos [lindex $words 5]]} {
+            lappend switches [list [lindex $words 1] [lindex $words 3]]
+        }
+    }
+    if {[llength $caps] != 4} { error "blocks: [llength $caps] sampling-capacitor halves in $path, not 4" }
+    set count [dict create]
+    foreach pair $caps { foreach net $pair { dict incr count $net } }
+    set result [dict create]
+    dict for {net n} $count {
+        if {$n == 1} { continue }
+        if {$n != 2} { error "blocks: net $net joins $n sampling-capacitor halves in $path" }
+        set side ""
+        foreach pair $switches {
+            if {[lsearch -exact $pair $net] < 0} { continue }
+            set other [string tolower [lindex $pair [expr {1 - [lsearch -exact $pair $net]}]]]
+            if {$other eq "sump"} { set side p } elseif {$other eq "sumn"} { set side n }
+        }
+        if {$side eq ""} { error "blocks: right plate $net meets no summing-node switch in $path" }
+        if {[dict exists $result rs$side]} { error "blocks: two right plates on side $side in $path" }
+        dict set result rs$side $net
+        set lefts {}
+        foreach pair $caps {
+            set at [lsearch -exact $pair $net]
+            if {$at >= 0} { lappend lefts [lindex $pair [expr {1 - $at}]] }
+        }
+        dict set result l$side $lefts
+    }
+    if {![dict exists $result rsp] || ![dict exists $result rsn]} { error "blocks: the sampling capacitors' right plates were not both found in $path" }
+    return $result
+}
+
+# Write and run one noise deck tied at the step ramp's values at an instant,
+# check the ties, and return its count of onoise_total values, each positive
+proc blocks::noise_run {root folder header merged at columns source name count {extra {}}} {
     set values [dict create]
-    foreach name {outp outn xdut.sump xdut.sumn xdut.cmfb} {
-        dict set values $name [lindex [measure::sample [measure::column $columns time] [measure::column $columns v($name)] $at] 0]
+    foreach node {outp outn xdut.sump xdut.sumn xdut.cmfb} {
+        dict set values $node [lindex [measure::sample [measure::column $columns time] [measure::column $columns v($node)] $at] 0]
     }
     set outp [dict get $values outp]
     set outn [dict get $values outn]
     set map [list @TIE_SP@ [expr {$outp - [dict get $values xdut.sump]}] @TIE_SN@ [expr {$outn - [dict get $values xdut.sumn]}] \
         @TIE_CM@ [expr {($outp + $outn) / 2 - [dict get $values xdut.cmfb]}] @OUTP@ $outp @OUTN@ $outn \
-        @SUMP@ [dict get $values xdut.sump] @SUMN@ [dict get $values xdut.sumn] @CMFB@ [dict get $values xdut.cmfb]]
-    set lines [split [slurp [file join $root bench model_noise.sp]] \n]
+        @SUMP@ [dict get $values xdut.sump] @SUMN@ [dict get $values xdut.sumn] @CMFB@ [dict get $values xdut.cmfb] {*}$extra]
+    set lines [split [slurp [file join $root bench $source]] \n]
     set text "[lindex $lines 0]\n.include \"$header\"\n.include \"$merged\"\n[join [lrange $lines 1 end] \n]"
-    set deck [file join $folder noise.sp]
-    set log [file join $folder noise.log]
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
     deck::write $deck [string map $map $text]
     set started [clock milliseconds]
-    set output [deck::run_batch $deck $log noise]
-    puts "noise: ngspice took [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+    set output [deck::run_batch $deck $log $name]
+    puts "$name: ngspice took [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
 
     # check the ties against the ramp
-    if {![regexp {tied sump (\S+) sumn (\S+) cmfb (\S+)} $output -> sump sumn cmfb]} { error "blocks: the noise deck printed no tied values; see $log" }
-    foreach {name got} [list xdut.sump $sump xdut.sumn $sumn xdut.cmfb $cmfb] {
-        set want [dict get $values $name]
-        puts "noise: $name [format %.4f $got] V against [format %.4f $want] V in the ramp"
-        if {abs($got - $want) > 0.01} { error "blocks: tied node $name ends [format %.1f [expr {($got - $want) * 1e3}]] mV off its ramp value" }
+    if {![regexp {tied sump (\S+) sumn (\S+) cmfb (\S+)} $output -> sump sumn cmfb]} { error "blocks: the noise deck $source printed no tied values; see $log" }
+    foreach {node got} [list xdut.sump $sump xdut.sumn $sumn xdut.cmfb $cmfb] {
+        set want [dict get $values $node]
+        puts "$name: $node [format %.4f $got] V against [format %.4f $want] V in the ramp"
+        if {abs($got - $want) > 0.01} { error "blocks: tied node $node ends [format %.1f [expr {($got - $want) * 1e3}]] mV off its ramp value in $source" }
     }
 
-    # read both integrated output noises
-    set totals [regexp -all -inline {onoise_total\s*=\s*(\S+)} $output]
-    if {[llength $totals] != 4} { error "blocks: the noise deck printed [expr {[llength $totals] / 2}] of its 2 totals; see $log" }
-    set broadband [lindex $totals 1]
-    set inband [lindex $totals 3]
-    foreach value [list $broadband $inband] {
+    # read the integrated output noises
+    set found [regexp -all -inline {onoise_total\s*=\s*(\S+)} $output]
+    if {[llength $found] != 2 * $count} { error "blocks: the noise deck $source printed [expr {[llength $found] / 2}] of its $count totals; see $log" }
+    set totals {}
+    foreach {- value} $found {
         if {![string is double -strict $value] || $value <= 0} { error "blocks: output noise '$value' is not a positive number; see $log" }
+        lappend totals $value
     }
-    set ratio 128.0
-    set ph2 [expr {sqrt($broadband ** 2 + $ratio * $inband ** 2) / (1 + $gain)}]
-    set kelvin [expr {$::env(SIGNOFF_TEMP) + 273.15}]
-    set ph1 [expr {sqrt(2 * 1.380649e-23 * $kelvin / 1e-12)}]
-    set total_inband [expr {sqrt(($ph1 ** 2 + $ph2 ** 2) / $ratio)}]
-    return [dict create noise_ph1_uv [expr {$ph1 * 1e6}] noise_ph2_uv [expr {$ph2 * 1e6}] noise_inband_uv [expr {$total_inband * 1e6}]]
+    return $totals
+}
+
+# Comparator offset from the servo deck, in mV with the model's sign: the
+# model decides y = (v2 + offset) > 0. The deck steps the input 0.049 mV a
+# clock against each decision, so the mean resolves the offset to within
+# half a step; a span of more than three steps means the servo never locked.
+proc blocks::comparator_offset {root folder header netlist} {
+    set lines [split [slurp [file join $root bench model_comparator.sp]] \n]
+    set text "[lindex $lines 0]\n.include \"$header\"\n.include \"$netlist\"\n[join [lrange $lines 1 end] \n]"
+    set deck [file join $folder comparator.sp]
+    set log [file join $folder comparator.log]
+    deck::write $deck $text
+    set started [clock milliseconds]
+    set output [deck::run_batch $deck $log comparator]
+    puts "comparator: ngspice took [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+    if {![regexp {comparator_offset_mv = (\S+)} $output -> offset] || ![string is double -strict $offset]} {
+        error "blocks: the comparator deck printed no offset; see $log"
+    }
+    if {![regexp {servo_span_mv = (\S+)} $output -> span] || ![string is double -strict $span]} {
+        error "blocks: the comparator deck printed no servo span; see $log"
+    }
+    puts "comparator: offset [format %.4f $offset] mV, servo span [format %.3f $span] mV"
+    if {$span > 0.15} { error "blocks: the comparator servo spans [format %.3f $span] mV, more than three 0.05 mV steps, so it never locked; see $log" }
+    return $offset
 }

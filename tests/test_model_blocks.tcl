@@ -74,4 +74,43 @@ harness::case "median of even and odd lists, in both orders" {
     harness::near [blocks::median {4 1 3 2}] 2.5 0
 }
 
+harness::case "sampling-capacitor nets are found by connectivity without labels" {
+    set nets [blocks::sampling_nets [file join $here cases sampling_nets_unlabelled.sp]]
+    harness::near [string equal [dict get $nets rsp] net_75_945_320_26] 1 0
+    harness::near [string equal [dict get $nets rsn] net_76_945_320_26] 1 0
+    harness::near [string equal [lsort [dict get $nets lp]] {net_12_40_30_26 net_14_40_30_26}] 1 0
+    harness::near [string equal [lsort [dict get $nets ln]] {net_13_40_30_26 net_15_40_30_26}] 1 0
+}
+
+harness::case "a netlist without four sampling halves fails" {
+    harness::fails { blocks::sampling_nets [file join $here cases sampling_nets_three_halves.sp] } "*3 sampling-capacitor halves*"
+}
+
+# The comparator deck's output, as ngspice would print it, without ngspice:
+# deck::run_batch is replaced for these cases and put back after them
+rename deck::run_batch deck::run_batch_real
+proc deck::run_batch {deck log {label ""}} {
+    return $::comparator_output
+}
+set scratch [file join [file dirname [file normalize [info script]]] .. build tests model_blocks]
+file mkdir $scratch
+
+harness::case "the comparator offset is read with its sign" {
+    set ::comparator_output "comparator_offset_mv = -0.0213\nservo_span_mv = 0.0982\n"
+    harness::near [blocks::comparator_offset $here/.. $scratch header.spice cells.spice] -0.0213 1e-9
+}
+
+harness::case "a servo that never locked fails" {
+    set ::comparator_output "comparator_offset_mv = 0.35\nservo_span_mv = 1.55\n"
+    harness::fails { blocks::comparator_offset $here/.. $scratch header.spice cells.spice } "*never locked*"
+}
+
+harness::case "a deck that printed no offset fails" {
+    set ::comparator_output "comparator_offset_mv = \nservo_span_mv = 0.0982\n"
+    harness::fails { blocks::comparator_offset $here/.. $scratch header.spice cells.spice } "*printed no offset*"
+}
+
+rename deck::run_batch {}
+rename deck::run_batch_real deck::run_batch
+
 harness::finish

@@ -1,0 +1,84 @@
+Kowsig integrator 1 noise with the switches held in the sampling phase
+
+* supplies and references
+vdda supply 0 {vdd}
+rdda supply VDDA 1
+vssa VSSA 0 0
+vref refsrc 0 1
+rref refsrc VREF 10
+cref VREF VSSA 100n
+rreft refsrc VREFT 10
+creft VREFT VSSA 100n
+
+* input shorted at the 0.5 V common mode, 500 ohm a side as in the step
+* ramp; the source resistors are noisy, as a real source is, and sit in the
+* sampling loop with the switches
+vin insrc 0 dc 0.5 ac 1
+rinp insrc INP 500
+rinn insrc INN 500
+
+* switches held in PH1 with the DAC bit high, normal mode, trim code 0
+vph1 PH1 0 {vdd}
+vph1b PH1B 0 0
+vph1e PH1E 0 {vdd}
+vph2 PH2 0 0
+vph2b PH2B 0 {vdd}
+vph2e PH2E 0 0
+vy Y 0 {vdd}
+vyb YB 0 0
+vlow lowsrc 0 0
+rtest lowsrc TEST 50
+rsta lowsrc STA 50
+rstb lowsrc STB 50
+rtrim0 lowsrc T0 50
+rtrim1 lowsrc T1 50
+rtrim2 lowsrc T2 50
+rtrim3 lowsrc T3 50
+rtrim4 lowsrc T4 50
+rtrim5 lowsrc T5 50
+
+* integrator 1 with its bias; in PH1 the sampling capacitors sit between the
+* input and VCMI, and the OTA holds its output on Ci1
+xbias VDDA VSSA IB1 IB2 VCMO bias
+xdut VDDA VSSA INP INN VREF VREFT VCMI VCMO IB1 PH1 PH1B PH1E PH2 PH2B PH2E
++ Y YB TEST STA STB T0 T1 T2 T3 T4 T5 OUTP OUTN integ1
+rib2 IB2 VSSA 1k
+
+* noiseless 1 Gohm ties of the capacitor-only nodes to their values at the
+* end of PH1 in the step ramp, from each output through a source; they
+* give the held OTA its operating point and reach no sampling capacitor
+vtsp OUTP tsp dc @TIE_SP@
+rtsp tsp xdut.sump 1e9 noisy=0
+vtsn OUTN tsn dc @TIE_SN@
+rtsn tsn xdut.sumn 1e9 noisy=0
+vtcp OUTP tcp dc @TIE_CM@
+rtcp tcp xdut.cmfb 2e9 noisy=0
+vtcn OUTN tcn dc @TIE_CM@
+rtcn tcn xdut.cmfb 2e9 noisy=0
+
+* charge on the sampling capacitors as a differential voltage: each side's
+* two 0.5 pF halves averaged, left plates less the right plate (noiseless,
+* linearised in the noise analysis); the bench finds the plates' extracted
+* nets by connectivity
+bcs cs 0 v=(v(xdut.@LP1@)+v(xdut.@LP2@))/2-v(xdut.@RSP@)-(v(xdut.@LN1@)+v(xdut.@LN2@))/2+v(xdut.@RSN@)
+
+.nodeset v(OUTP)=@OUTP@ v(OUTN)=@OUTN@ v(xdut.sump)=@SUMP@ v(xdut.sumn)=@SUMN@ v(xdut.cmfb)=@CMFB@
++ v(xbias.vn)=0.9 v(xbias.vp)={vdd-1} v(IB1)={vdd-0.87}
+
+.control
+set num_threads=1
+op
+print v(xdut.sump) v(xdut.sumn) v(xdut.cmfb) v(outp) v(outn) v(cs)
+let sump_op = v(xdut.sump)
+let sumn_op = v(xdut.sumn)
+let cmfb_op = v(xdut.cmfb)
+echo "tied sump $&sump_op sumn $&sumn_op cmfb $&cmfb_op"
+* the switches' on-resistance with 0.5 pF sets a corner of a few hundred
+* MHz; at tt the total read 84.0, 88.6 and 89.6 uV up to 1, 10 and 100 GHz
+* (model bench run of 2026-12-22), so it runs to 100 GHz
+noise v(cs) vin dec 10 1 1e11
+setplot noise2
+print onoise_total
+.endc
+
+.end

@@ -23,3 +23,9 @@ The test-path bench is now a command bench (bench/testpath.tcl) around the same 
 A clean-clone CI run of commit 7721edf, with the test-path bench merged, was stopped by hand after about 88 minutes so that the machine was free for the next change; its conversion records were then at 160 of their 272 clocks, and its trim sample 3 had taken 2,003 s of CPU. The bias block's VCMO divider was then cut to a quarter of its resistance, which lets the trim bench wait 24 clocks instead of 30 at each of its three power-ups (design note "Trim search and common-mode settling on the extracted integrator", section "Faster VCMO").
 
 The clean-clone CI run of that commit, 7a9096f, ended with exit code 0 in 6,820 s on 2026-12-21. Every row that is built met its limit on the extracted integrator 1 (README, section "Results"), and both planted circuit faults were caught. The trim samples took 1,799 to 1,821 s of CPU, and the test-path bench 919 to 958 s of wall time a corner. The conversion records took 6,139 to 6,287 s of wall time and the test-mode record 6,610 s, and they set the end of the run: at about 12.5 s of CPU a clock while the machine is full, the ten records alone fill the eight cores for about 74 minutes. The miss against CI's 90 minutes stays in signoff/pending.
+
+## Fifth run: the project's CI past two hours with the model and the tester
+
+The clean-clone run of commit c40d2f6, which added the model bench, the cocotb tester, the generator's flow and the model fault, ended green in 7,464 s on this machine, but the project's CI did not finish it within its 7,200 s. The trim samples were the largest cost beside the records: each one measured codes 0 and ±31, ran the tester, then bisected on transistors as a cross-check and powered up twice more, at -40 and 105 C, for the drift, 1,733 to 1,764 s of ngspice CPU a sample.
+
+The trim bench now checks the tester's code against its neighbours on transistors (scripts/trim_search.tcl, `trim::confirm`, tested in tests/test_trim.tcl) in place of the bisection: it measures the codes on either side of the tester's code, and one code further on a side where the offset has not changed sign, and fails when the code nearest zero lies more than one code from the tester's. The drift's two power-ups run only in `make trim` (KOWSIG_TRIM_DRIFT=1), and the stretch row trim_drift is listed in signoff/pending as trim_drift_ci. In the clean-clone run of commit 9213c35 (2026-12-22, empty HOME, nothing else on the machine) a trim sample took 281 to 308 s of CPU and the planted faults 230 s, and the run ended in 2,634 s; it failed only on the pending row for the drift, which commit 38f2bf9 made a project row. The project's CI then passed commit 38f2bf9 in 2,898 s. The records ran at 7.4 to 8.7 s of wall time a clock in that clean-clone run against 22 to 24 s in the run of c40d2f6, so the host's speed moves the run time more than these changes do (README, section "Run time").

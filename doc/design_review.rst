@@ -25,8 +25,9 @@ failing case. A second review of the plan added the cases S1 to S4.
        of the tone. On the ideal loop the mean gap is then 0.9 to 1.0 dB at
        24 uV of input noise and 1.5 to 1.9 dB with kT/C noise alone (16
        seeds of 1,048,576 points, four tones). With the corner's parameters
-       the model still gives about 4.2 dB at tt, because integrator 1 swings
-       to 2.0 to 2.3 V differential in test mode (D7). The row stays
+       the model still gives 4.4 dB at tt (CI run of commit 01123a8),
+       because integrator 1 swings to 1.9 to 2.3 V differential in test
+       mode (D7). The row stays
        unmet after three recorded attempts (design note "Test-mode gap and
        the periodic stimulus").
      - ``make dtest``; model row test_mode_gap at every corner, unmet and in
@@ -38,8 +39,8 @@ failing case. A second review of the plan added the cases S1 to S4.
      - Noise budget kept (kT/C 12.8 uV, OTA1 thermal 10 uV, flicker 10 uV,
        references 5 uV at 105 C). OTA1's input pair is sized for flicker.
      - Model row sndr at every corner. The model bench prints the ideal
-       SQNR (83.4 dB with a 2.6 kHz tone) and its noise estimate (14.9 to
-       20.5 uV in band over the corners in the CI run of commit c40d2f6).
+       SQNR (83.4 dB with a 2.6 kHz tone) and its noise estimate (14.7 to
+       20.7 uV in band over the corners in the CI run of commit 01123a8).
    * - D1
      - With the switches frozen for AC, the summing nodes and the CMFB
        sense nodes touch only capacitors, so the operating point is
@@ -195,8 +196,8 @@ waveforms with an ideal loop. C11 needs the model and is taken with it.
        pair. The ota1 bench prints the in-band input-referred noise from
        ``.noise`` (noise_uv, an estimate): 7.5 uV at tt, 6.4 to 8.8 uV over
        the corners (schematic, design note on OTA1 flicker noise).
-     - ota1 bench, figure noise_uv (unlocked); the model takes its PH2
-       noise from ``.noise`` of integrator 1 held in PH2 and the model
+     - ota1 bench, figure noise_uv (unlocked); the model takes its noise
+       from ``.noise`` of integrator 1 held in PH1 and in PH2 and the model
        bench prints it (an estimate)
    * - C3
      - The test-mode tone row cannot see a miswired test path, because the

@@ -32,7 +32,7 @@ INP, INN --> [integ1] ------> [integ2] ------> [comparator] --Y--> [leveldown] -
 
 ## Results
 
-Integrator 1 is drawn, and every row simulates its extraction (capacitance only) with the other blocks as schematics with estimated wire loads (build/wired/). "Extracted" in the table means a bench that contains integrator 1; benches without it are marked "schematic". "Model" means the real-number model with the parameters that the model bench derived at that corner from short runs of the extracted integrator 1. Every figure comes from the CI run of commit c40d2f6: `.ci/run` on a clean clone with an empty HOME, 2026-12-22, which ended with exit code 0 in 7,464 s (section "Run time"). Its verdicts were SIGNOFF PASS for integrator 1 (DRC, LVS, extraction, settling and the planted layout fault) and SIGNOFF OPEN for the macro, whose one failed row, test_mode_gap, is on signoff/pending. All four planted faults of the macro were caught. The [datasheet](doc/datasheet.md) gives every figure at every corner.
+Integrator 1 is drawn, and every row simulates its extraction (capacitance only) with the other blocks as schematics with estimated wire loads (build/wired/). "Extracted" in the table means a bench that contains integrator 1; benches without it are marked "schematic". "Model" means the real-number model with the parameters that the model bench derived at that corner from short runs of the extracted integrator 1. Every figure comes from the CI run of commit 01123a8: `.ci/run` on a clean clone with an empty HOME, 2026-12-22, which ended with exit code 0 in 2,592 s (section "Run time"); the trim drift comes from the CI run of commit c40d2f6, the last that measured it. Its verdicts were SIGNOFF PASS for integrator 1 (DRC, LVS, extraction, settling and the planted layout fault) and SIGNOFF OPEN for the macro, whose one failed row, test_mode_gap, is on signoff/pending. All four planted faults of the macro were caught. The [datasheet](doc/datasheet.md) gives every figure at every corner.
 
 | Row | Limit | Value | Corner | Source |
 |---|---|---|---|---|
@@ -53,9 +53,9 @@ Integrator 1 is drawn, and every row simulates its extraction (capacitance only)
 | conversion | at most 3 mV | 1.20 mV at ff_hot and 0.6 V; at tt 0.90, 0.78 and 0.83 mV, at ss_cold 0.66, 0.54 and 0.83 mV, at ff_hot 1.03, 1.03 and 1.20 mV (-0.7, 0.05 and 0.6 V) | all nine points | extracted |
 | power | at most 1.6 mW | 1.235 mW (1.183 mW from VDDA, 0.052 mW from the references) | tt, 0.05 V | extracted |
 | test_mode_tone | at most 0.1 dB | 0.0019 dB | tt | extracted |
-| trim_range_up, trim_range_down, trim_residual, trim_drift (stretch) | at least 15 mV, at least 15 mV, at most 1 mV, at most 1 mV | reach up 17.13 to 17.23 mV, reach down 16.82 to 16.90 mV, residual 0.05 to 0.40 mV at the cocotb tester's code, drift 0.07 to 0.38 mV, every sample measured | tt, six samples | extracted, tester on the model |
-| sndr | at least 78 dB | 80.6 dB (81.3 at ss_cold, 81.0 at ff_hot); ideal-loop SQNR 83.4 dB | tt | model |
-| test_mode_gap, test_mode_gap_stretch | at most 3 dB, at most 1.8 dB | 4.16 dB (3.50 at ss_cold, 2.95 at ff_hot), missed at tt and ss_cold and listed in signoff/pending | tt | model |
+| trim_range_up, trim_range_down, trim_residual, trim_drift (stretch) | at least 15 mV, at least 15 mV, at most 1 mV, at most 1 mV | reach up 17.13 to 17.23 mV, reach down 16.82 to 16.90 mV, residual 0.05 to 0.40 mV at the cocotb tester's code, every sample measured; drift 0.07 to 0.38 mV in the CI run of commit c40d2f6, and since commit 9213c35 the drift runs in `make trim` only (signoff/pending) | tt, six samples | extracted, tester on the model |
+| sndr | at least 78 dB | 80.8 dB (81.0 at ss_cold, 81.4 at ff_hot); ideal-loop SQNR 83.4 dB | tt | model |
+| test_mode_gap, test_mode_gap_stretch | at most 3 dB, at most 1.8 dB | 4.42 dB (3.27 at ss_cold, 3.13 at ff_hot), missed at every corner and listed in signoff/pending | tt | model |
 | model_agreement | at most 5 % | 0.151 % at tt and -0.7 V; 0.011 to 0.107 % at the other eight points | tt, -0.7 V | model against extracted |
 | stimgen_bench, stimgen_reset | 0 failures, 0 unknown outputs | 0 and 0 (82,290 clocks against the reference model, five reset runs) | none | RTL, Icarus |
 | stimgen_route | 0 | 0 | slow and fast Liberty | routed layout |
@@ -114,7 +114,7 @@ make test           # what CI runs: build, unit tests, signoff run, pending list
 | `make crossings` | The short block benches once at each crossing of the specification's ranges (see [Crossings](doc/crossings.md)); CI does not run it |
 | `make unit` | Tests of the measurement code, the trim search, the netlist steps and the deck helpers |
 | `make test` | Build, unit tests, `signoff run` on both configurations at the same time, then signoff/pending |
-| `make model` | The model bench at one corner (CORNER=tt by default) through signoff sim: a step ramp and a .noise run of integrator 1, then SNDR and the test-mode gap on the model, with spectra in build/model/spectrum.png |
+| `make model` | The model bench at one corner (CORNER=tt by default) through signoff sim: a step ramp and .noise runs of integrator 1 held in each phase, and the comparator's offset from a servo deck, then SNDR and the test-mode gap on the model, with spectra in build/model/spectrum.png. It draws the plot whatever the verdict and then fails with signoff's exit status, so make reports an error (exit status 2) while test_mode_gap misses (fresh clone of commit 01123a8 at tt, 2026-12-22, nothing else on the machine: 159 s) |
 | `make dtest LEVEL=-6 DELAY=7` | Test-mode against normal-mode SNR on the ideal model with input noise (NOISE_UV=24 in band by default), swept over DELAY 0 to 15, with the generator's own SNR and build/dtest/dtest.png |
 | `make trim SEED=4` | Codes 0 and ±31 of that mismatch sample on transistors, the cocotb tester on the model with that offset and those steps, and the tester's code checked on transistors at 3.3 V and 27 C. signoff runs samples 1 to SEED (at least two), about 9 CPU-minutes each |
 | `make flow` | The stimulus generator through the stock OpenROAD flow into build/flow/, printing route violations, slack at slow and fast and the derate (about 18 minutes on one thread) |
@@ -133,7 +133,7 @@ bench/comparator.sp checks the comparator alone (resolution time, and decisions 
 
 The trim search runs on transistors. Its bench merges the extracted fingers as well, although it draws mismatch: the kit scales each device's threshold and mobility draw with 1/sqrt(m w l), so a merged device of N fingers (m = N) takes the same spread as the schematic's single instance of N fingers, and its length draw is the schematic's too. Its width draw (3 nm) applies to one finger's width rather than the whole device's, at most 0.04 % of a finger here. The unmerged extraction gives every finger its own draw, with the same spread in threshold over the whole device. Integrator 1 runs with the real clock generator, bias and level shifters, its input shorted through the bench's source impedance, and its DAC bit alternating each clock. Each mismatch sample powers up once, and every trim code is then measured on the running transient over four clocks, so the sample's mismatch holds for every code. Each power-up is followed by 24 clocks, because the output common modes and the summing nodes settle after the supply ramp, and the run fails if code 0 moves by more than 0.125 mV over the search.
 
-The cocotb tester (tester/) chooses the code. After codes 0, +31 and -31 are measured on transistors, it runs on the real-number model with that offset and the mean step of each sign, in test mode with the idle stimulus, and finds the sign-magnitude code from code 0 by successive approximation. It averages 16 consecutive sinc2 outputs (2,175 bits) a code, so its error is at most 0.06 mV, under a quarter step, where one 256-bit window errs by up to 0.94 mV. The bench then measures the tester's code on transistors in the same session, so residual_mv and drift_mv belong to that code. A transistor bisection still runs as a cross-check and reuses every code already measured, and the run fails when the two codes differ by more than one.
+The cocotb tester (tester/) chooses the code. After codes 0, +31 and -31 are measured on transistors, it runs on the real-number model with that offset and the mean step of each sign, in test mode with the idle stimulus, and finds the sign-magnitude code from code 0 by successive approximation. It averages 16 consecutive sinc2 outputs (2,175 bits) a code, so its error is at most 0.06 mV, under a quarter step, where one 256-bit window errs by up to 0.94 mV. The bench then measures the tester's code on transistors in the same session, so residual_mv and drift_mv belong to that code. As a cross-check the bench measures the codes on either side of the tester's code on transistors, and one code further where the offset has not yet changed sign, and fails when the code nearest zero on transistors lies more than one code from the tester's. That takes two or three codes where the transistor bisection before it took about six. The drift at the tester's code needs two more power-ups, at -40 and 105 C, and only `make trim` runs them (KOWSIG_TRIM_DRIFT=1): in CI they took about half of each sample's CPU.
 
 ## Run time
 
@@ -164,6 +164,13 @@ The runs that led here, each recorded in the design note "CI time-out with the e
 | 7721edf | The test-path bench merges and takes KLU (149 s at ss_cold alone) | Clean-clone run stopped by hand after about 88 minutes to free the machine for the next change; its records were at 160 of 272 clocks |
 | 7a9096f | VCMO divider at a quarter of its resistance, trim warm-up 24 clocks instead of 30 | Green in 6,820 s |
 | c40d2f6 | The ota1 bench merges its fingers; the model, the tester, the generator's flow and the model fault are added | Green in 7,464 s |
+| 9213c35 | The trim bench checks the tester's code against its neighbours in place of a bisection and leaves the drift to `make trim`; layout builds take a lock | Green but for a stale pending row in 2,634 s on a faster host (below); commit 38f2bf9 fixed the row |
+| 38f2bf9 | The drift's pending row becomes a project row | The project's CI passed it in 2,898 s |
+| 01123a8 | The model bench measures PH1 noise with .noise and the comparator's offset with a servo deck | Green in 2,592 s (below) |
+
+The project's CI did not finish commit c40d2f6 within its 7,200 s, so the host it ran on was no faster than the one that ran the clean-clone run of that commit. Commit 9213c35 then cut the trim samples: the six samples took 281 to 308 s of ngspice CPU each, against 1,733 to 1,764 s in the run of c40d2f6, and the planted faults took 230 s, against 731 s. Its clean-clone run (`.ci/run` with an empty HOME, 2026-12-22, nothing else on the machine) ended in 2,634 s (44 minutes), with 18,289 s of user CPU; the conversion records took 2,022 to 2,115 s of ngspice and the test-mode record 2,361 s, 7.4 to 8.7 s of wall time a clock, against 22 to 24 s in the run of c40d2f6. That run failed only on the pending row for the drift, because signoff fails no stretch row that gives no figure; the row became a project row (commit 38f2bf9), and the project's CI passed that commit in 2,898 s (48 minutes). The records took about a third of their wall time of the run before, with the same decks and fewer CPU-minutes of trim beside them, so the host was faster that day, and the run time depends on the host more than on these changes. Scaling the run of c40d2f6 by the CPU that the trim change removes gives about 105 minutes on a host as slow as the one that ran it. A shorter conversion record is no way out: on the ideal loop (`tclsh scripts/sinc2_resolution.tcl`, 181 DC inputs from -0.9 to 0.9 V, model, 2026-12-22) one sinc2 output of ratio 64, from a 128-clock record, errs by up to 5.96 mV (rms 0.89 mV), beyond the 3 mV limit, where the ratio-128 window of 255 bits errs by up to 0.96 mV (rms 0.18 mV).
+
+The clean-clone run of commit 01123a8 (`.ci/run` with an empty HOME, 2026-12-22, nothing else on the machine) ended with exit code 0 in 2,592 s (43 minutes), with 17,538 s of user CPU; signoff reported 2,205 s for the macro's rows and 346 s for its four planted faults. The conversion records took 1,898 to 2,006 s of ngspice and the test-mode record 2,202 s, and the trim samples 249 to 271 s of ngspice CPU each. The model bench's two new decks add little: under CI's load the comparator's servo deck took 198 to 277 s of wall time and the PH1 noise deck 9 to 17 s, and the whole model bench 587 to 676 s a corner. The planted faults take longer than the 230 s of the run of 9213c35 because the Ci1 fault reruns the model bench at three corners. The same change ran once before as commit f24c22e, whose machine was shut down before it landed, so that commit is not in the history: its clean-clone run ended green in 3,580 s with the same figures, its conversion records taking 2,749 to 2,903 s of ngspice, so the host's speed moved the run time by about 40 % between two runs of the same decks.
 
 Next steps: a faster solver setting for the records (reltol 1e-3 or trtol 14 halve the time points but stalled on clock edges; the stall was reproduced at the same instant in two runs, and the kit's PSP 103 source has no `$limit` for ngspice to limit Newton steps with, but the failing device was not found), the settle bench with merged fingers, and a shorter model bench block run in the conversion records.
 

@@ -48,42 +48,42 @@ With TEST_EN high, half A of each sampling capacitor takes the generator's bit S
 
 ### Offset trim
 
-Hold TEST_EN high with LEVEL at 0, decimate BS long enough to resolve a quarter of a trim step, and search TRIM over its 63 codes. The cocotb tester in tester/ does this on the model: it averages 16 consecutive sinc2 outputs a code (2,175 bits, at most 0.06 mV of error), takes the sign from code 0, and then sets the magnitude bits one by one. The code found is then held on TRIM.
+Hold TEST_EN high with LEVEL at 0, decimate BS long enough to resolve a quarter of a trim step, and search TRIM over its 63 codes. The cocotb tester in tester/ does this on the model: it averages 16 consecutive sinc2 outputs a code (2,175 bits, at most 0.06 mV of error), takes the sign from code 0, and then sets the magnitude bits one by one. The code found is then held on TRIM. In CI the trim bench measures the tester's code and its neighbours on transistors and fails when the code nearest zero lies more than one code away; the drift from -40 to 105 C at that code is measured by `make trim SEED=N`, which CI no longer runs (since commit 9213c35), so the drift figure below comes from the run of c40d2f6.
 
 ## Performance
 
-Key figures over the three corners, from the CI run of commit c40d2f6 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22, exit code 0 in 7,464 s). Integrator 1 is its extracted layout (capacitance only) in every transistor figure, and the other blocks are schematics with estimated wire loads. Model figures come from the real-number model with the parameters that the model bench derived at that corner from short runs of the extracted integrator 1.
+Key figures over the three corners, from the CI run of commit 01123a8 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22, exit code 0 in 2,592 s); the drift comes from the CI run of commit c40d2f6, the last that measured it. Integrator 1 is its extracted layout (capacitance only) in every transistor figure, and the other blocks are schematics with estimated wire loads. Model figures come from the real-number model with the parameters that the model bench derived at that corner from short runs of the extracted integrator 1.
 
 | Quantity | Value | Source |
 |---|---|---|
-| SNDR at -3 dBFS, 10 kHz band | 80.6 dB at tt, 81.3 at ss_cold, 81.0 at ff_hot (limit 78 dB) | model |
+| SNDR at -3 dBFS, 10 kHz band | 80.8 dB at tt, 81.0 at ss_cold, 81.4 at ff_hot (limit 78 dB) | model |
 | Ideal-loop SQNR at -3 dBFS | 83.4 dB | model, ideal parameters |
-| Noise estimate in band | 17.5 uV at tt, 14.9 at ss_cold, 20.5 at ff_hot | `.noise` and kT/C, an estimate |
+| Noise estimate in band | 17.4 uV at tt, 14.7 at ss_cold, 20.7 at ff_hot | `.noise` in PH1 and PH2, an estimate |
 | DC conversion error (one 256-bit sinc2 window) | 0.54 to 1.20 mV over -0.7 to 0.6 V (limit 3 mV) | extracted |
 | Analog power at tt | 1.235 mW (limit 1.6 mW) | extracted |
 | OTA1 DC gain, phase margin | 72.6 dB and 78.8 deg at worst (limits 60 dB, 60 deg) | extracted |
 | Settling of integrator 1 to 0.05 % | 49.7 ns at ss_cold (limit 150 ns) | extracted |
 | Trim reach | +17.13 to +17.23 mV and -16.82 to -16.90 mV (limit 15 mV) | extracted, six samples |
 | Offset after trim at the tester's code | 0.05 to 0.40 mV (limit 1 mV) | extracted, six samples |
-| Offset drift from -40 to 105 C at that code | 0.07 to 0.38 mV (stretch limit 1 mV) | extracted, six samples |
+| Offset drift from -40 to 105 C at that code | 0.07 to 0.38 mV (stretch limit 1 mV), CI run of commit c40d2f6; now measured by `make trim` only | extracted, six samples |
 | Test-mode tone gain error | 0.0019 dB at tt (limit 0.1 dB) | extracted |
-| Test-mode gap at -6 dBFS, DELAY 7 | 4.16 dB at tt, 3.50 at ss_cold, 2.95 at ff_hot (limit 3 dB, missed at tt and ss_cold) | model |
+| Test-mode gap at -6 dBFS, DELAY 7 | 4.42 dB at tt, 3.27 at ss_cold, 3.13 at ff_hot (limit 3 dB, missed at every corner) | model |
 | Model against transistors, integrator 1 rms swing | within 0.011 to 0.151 % (limit 5 %) | model and extracted |
 
 ## Results at every corner
 
-Every row of the specification and the project's own rows, from the same CI run. The table is printed by `tclsh scripts/results_table.tcl` from that run's values (build/signoff/kowsig/spec/values.csv) and the limits files. Where a row runs at several points the point is given in parentheses. Trim rows run at 3.3 V and 27 C with six mismatch samples. The stimulus generator's rows have no analog corner: its bench and reset test run the RTL in Icarus, and its flow times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners itself, routed, with the flow's extracted parasitics. The settling row also passes in integrator 1's own configuration (49.666 ns, DRC clean, LVS matched).
+Every row of the specification and the project's own rows, from the same CI run (commit 01123a8). The trim bench in that run did not measure the drift, so its row gives the figures of the CI run of commit c40d2f6. The table is printed by `tclsh scripts/results_table.tcl` from that run's values (build/signoff/kowsig/spec/values.csv) and the limits files. Where a row runs at several points the point is given in parentheses. Trim rows run at 3.3 V and 27 C with six mismatch samples. The stimulus generator's rows have no analog corner: its bench and reset test run the RTL in Icarus, and its flow times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners itself, routed, with the flow's extracted parasitics. The settling row also passes in integrator 1's own configuration (49.666 ns, DRC clean, LVS matched).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| sndr | at least 78 dB | 80.597 | 81.299 | 80.966 |
-| test_mode_gap | at most 3 dB | 4.163 | 3.504 | 2.95 |
-| test_mode_gap_stretch | at most 1.8 dB (stretch) | 4.163 | 3.504 | 2.95 |
+| sndr | at least 78 dB | 80.849 | 80.982 | 81.426 |
+| test_mode_gap | at most 3 dB | 4.417 | 3.273 | 3.133 |
+| test_mode_gap_stretch | at most 1.8 dB (stretch) | 4.417 | 3.273 | 3.133 |
 | model_agreement | at most 5 % | 0.151 (vin=-0.7), 0.044 (vin=0.05), 0.049 (vin=0.6) | 0.107 (vin=-0.7), 0.016 (vin=0.05), 0.024 (vin=0.6) | 0.105 (vin=-0.7), 0.011 (vin=0.05), 0.011 (vin=0.6) |
 | trim_range_up | at least 15 mV | 17.2137 (sample 1), 17.2341 (sample 2), 17.2162 (sample 3), 17.1865 (sample 4), 17.1323 (sample 5), 17.2118 (sample 6) | - | - |
 | trim_range_down | at least 15 mV | 16.8974 (sample 1), 16.8532 (sample 2), 16.8558 (sample 3), 16.8798 (sample 4), 16.8219 (sample 5), 16.8633 (sample 6) | - | - |
-| trim_residual | at most 1 mV | 0.3504 (sample 1), 0.1303 (sample 2), 0.1872 (sample 3), 0.0478 (sample 4), 0.0612 (sample 5), 0.3984 (sample 6) | - | - |
-| trim_drift | at most 1 mV (stretch) | 0.1216 (sample 1), 0.1117 (sample 2), 0.3816 (sample 3), 0.3498 (sample 4), 0.067 (sample 5), 0.1878 (sample 6) | - | - |
+| trim_residual | at most 1 mV | 0.3548 (sample 1), 0.1256 (sample 2), 0.1991 (sample 3), 0.045 (sample 4), 0.0612 (sample 5), 0.4007 (sample 6) | - | - |
+| trim_drift | at most 1 mV (stretch) | not measured in CI (signoff/pending); in the CI run of commit c40d2f6: 0.1216 (sample 1), 0.1117 (sample 2), 0.3816 (sample 3), 0.3498 (sample 4), 0.067 (sample 5), 0.1878 (sample 6) | - | - |
 | ota1_gain | at least 60 dB | 73.2243 | 72.6246 | 74.17 |
 | ota1_phase_margin | at least 60 deg | 79.3447 | 79.8429 | 78.7828 |
 | ota1_cm_phase_margin | at least 60 deg | 89.2601 | 88.8233 | 89.775 |
@@ -116,11 +116,11 @@ The sources are: sndr, test_mode_gap and its stretch, the model; model_agreement
 
 ![Model spectrum at -3 dBFS](model_spectrum.png)
 
-The model's bitstream spectra at tt from the model bench of the CI run of commit c40d2f6 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22): normal mode at -3 dBFS with a 2.6 kHz tone (noise seed 1), and test mode at -6 dBFS, 2.5 kHz and DELAY 7. Each record is 65,536 clocks after 1,024, with a 4-term Blackman-Harris window, so a bin is 39.06 Hz wide and a tone's power spreads over its window's main lobe, and its peak bin reads about 3 dB under its level. Drawn by scripts/model_plot.tcl from that run's spectra; `make model` draws the same plot from a new run.
+The model's bitstream spectra at tt from the model bench of the CI run of commit 01123a8 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22): normal mode at -3 dBFS with a 2.6 kHz tone (noise seed 1), and test mode at -6 dBFS, 2.5 kHz and DELAY 7. Each record is 65,536 clocks after 1,024, with a 4-term Blackman-Harris window, so a bin is 39.06 Hz wide and a tone's power spreads over its window's main lobe, and its peak bin reads about 3 dB under its level. Drawn by scripts/model_plot.tcl from that run's spectra; `make model` draws the same plot from a new run.
 
 ![SNDR against input level](sndr_level.png)
 
-SNDR in the 10 kHz band against the level of a 2.6 kHz tone, on the model with the parameters that the model bench of the CI run of commit c40d2f6 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22) derived at tt (mean of three noise seeds a level, 65,536 clocks a record). Drawn by `tclsh scripts/sndr_sweep.tcl` from that run's parameter file. SNDR peaks at 82.1 dB at -6 dBFS, reads 80.9 dB at -3 dBFS and 8.4 dB at -80 dBFS, so the dynamic range is about 88 dB, and falls to 71.1 dB at -1 dBFS as the loop nears overload.
+SNDR in the 10 kHz band against the level of a 2.6 kHz tone, on the model with the parameters that the model bench of the CI run of commit 01123a8 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22) derived at tt (mean of three noise seeds a level, 65,536 clocks a record). Drawn by `tclsh scripts/sndr_sweep.tcl` from that run's parameter file. SNDR peaks at 82.2 dB at -4.5 dBFS, reads 80.8 dB at -3 dBFS and 8.2 dB at -80 dBFS, so the dynamic range is about 88 dB, and falls to 71.1 dB at -1 dBFS as the loop nears overload.
 
 ![Test-mode gap against DELAY](dtest_gap.png)
 
@@ -128,7 +128,7 @@ Normal-mode and test-mode SNR at -6 dBFS with the 2.5 kHz tone, and their gap, a
 
 ![Trim transfer on transistors](trim_transfer.png)
 
-Input-referred offset against the trim code for the six mismatch samples of the trim bench in the CI run of commit c40d2f6 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22), extracted integrator 1 at 3.3 V and 27 C. Each sample shows codes 0, +31 and -31, the codes of the transistor bisection and the tester's code. The step is 0.54 to 0.56 mV. Drawn by `tclsh scripts/trim_plot.tcl` from the samples' logs.
+Input-referred offset against the trim code for the six mismatch samples of the trim bench in the CI run of commit 01123a8 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22), extracted integrator 1 at 3.3 V and 27 C. Each sample shows codes 0, +31 and -31, the tester's code and the neighbours that the bench measured beside it. The step is 0.54 to 0.56 mV. Drawn by `tclsh scripts/trim_plot.tcl` from the samples' logs.
 
 ![Integrator 1 layout](integ1_layout.png)
 
@@ -136,9 +136,9 @@ Integrator 1 is drawn from the kit's PCells by layout/integ1.py (`make layout`).
 
 ## Limitations
 
-- The test-mode gap misses its 3 dB limit at tt (4.16 dB) and ss_cold (3.50 dB) on the model, and meets it at ff_hot (2.95 dB). In test mode the three-level input steps integrator 1 by up to 1 V a clock and takes it to 2.0 to 2.3 V differential, beyond the 1.6 V that OTA1's ±0.8 V a side allows. No generator NTF tried moves that peak, so a fix needs a change of the test-mode input network or of the loop's scaling. Use test mode for SNR screening and offset trim with this in mind.
+- The test-mode gap misses its 3 dB limit on the model at tt (4.42 dB), ss_cold (3.27 dB) and ff_hot (3.13 dB). In test mode the three-level input steps integrator 1 by up to 1 V a clock and takes it to 1.9 to 2.3 V differential, beyond the 1.6 V that OTA1's ±0.8 V a side allows. No generator NTF tried moves that peak, so a fix needs a change of the test-mode input network or of the loop's scaling. Use test mode for SNR screening and offset trim with this in mind.
 - The stimulus generator's error lies on harmonics of its tone. Test mode therefore measures SNR, not the modulator's distortion: at 2.5 kHz the generator's harmonics set the test-mode SNDR about 6 dB under normal mode.
-- The model's noise is an estimate. PH2 noise comes from `.noise` of integrator 1 with its switches held, PH1 noise is kT/C computed for 1 pF a side, and ngspice has no periodic noise analysis.
-- The model extrapolates OTA1's gain beyond 0.8 V a side along its fall from 0.4 to 0.8 V, and runs with no comparator offset, because no bench measures either.
+- The model's noise is an estimate. It comes from `.noise` of integrator 1 with its switches held in PH1 and in PH2, because ngspice has no periodic noise analysis.
+- The model extrapolates OTA1's gain beyond 0.8 V a side along its fall from 0.4 to 0.8 V, because no bench measures it there. Its comparator offset comes from a servo deck without mismatch, so it is the systematic offset only (0.0000 mV at each corner in the model bench of the CI run of commit 01123a8, resolved to half a servo step, 0.025 mV, on the schematic comparator).
 - The tester's code can be one LSB off the best code, because the trim units are not exactly binary (bits 0 to 2 weigh 0.58 to 0.62 mV a unit, bits 3 and 4 0.53 mV) and the tester models the trim as a straight line through codes ±31. The residual stays under 0.4 mV.
 - Only integrator 1 is drawn. The other blocks are simulated as schematics with estimated wire loads.

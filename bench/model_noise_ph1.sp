@@ -42,7 +42,7 @@ rtrim5 lowsrc T5 50
 xbias VDDA VSSA IB1 IB2 VCMO bias
 xdut VDDA VSSA INP INN VREF VREFT VCMI VCMO IB1 PH1 PH1B PH1E PH2 PH2B PH2E
 + Y YB TEST STA STB T0 T1 T2 T3 T4 T5 OUTP OUTN integ1
-rib2 IB2 VSSA 1k
+rib2 IB2 VSSA 1k                                    ; integrator 2 is left out: a DC path for its unused bias sink
 
 * noiseless 1 Gohm ties of the capacitor-only nodes to their values at the
 * end of PH1 in the step ramp, from each output through a source; they

@@ -366,3 +366,10 @@ Review of the plan for the drawn core
        green in 6,820 s on eight cores, above the 90 minutes that CI should
        take (signoff/pending, README section "Run time").
      - CI wall time and one clock's CPU time in the README
+   * - P6
+     - The datasheet gave the generator's pins as macro pins, left out the
+       trim search's last comparison and gave the residual without its
+       normal-mode condition.
+     - medium
+     - Datasheet corrected.
+     - none, documents only

@@ -2,27 +2,42 @@
 
 Kowsig is a second-order, single-bit, fully differential switched-capacitor sigma-delta modulator for a 10 kHz measurement channel, delivered as a hard macro on IHP SG13G2 sg13_hv devices. It runs from a 2.56 MHz clock (OSR 128) and a 3.0 to 3.6 V analog supply over -40 to 105 C, converts a ±1 V differential input against a 1 V reference, and returns one bit a clock at the 1.2 V logic level. Its sampling capacitors are split into two halves, which an on-chip bitstream generator drives in test mode, so that a production tester can measure SNR and trim offset through the digital pins alone. A 6-bit sign-magnitude trim moves the input-referred offset in 0.5 mV steps.
 
-The macro contains two integrators (folded-cascode OTAs with switched-capacitor common-mode feedback), a StrongARM comparator with an SR latch, a constant-gm bias with start-up, a non-overlapping clock generator, level shifters, and the stimulus generator on sg13g2_stdcell at VDDD.
+The macro contains two integrators (folded-cascode OTAs with switched-capacitor common-mode feedback), a StrongARM comparator with an SR latch, a constant-gm bias with start-up, a non-overlapping clock generator and level shifters.
 
 ## Pins
 
+The pins are the ports of the kowsig subcircuit in netlist/kowsig.sp, in the order VDDA, VSSA, VDDD, INP, INN, VREF, VREFT, CLK, TEST_EN, STIM_A, STIM_B, TRIM0 to TRIM5 and BS.
+
 | Pin | Direction | Domain | Description |
 |---|---|---|---|
-| VDDA, VSSA | supply | 3.0 to 3.6 V | Analog supply and ground |
-| VDDD, VSSD | supply | 1.08 to 1.32 V | Logic supply and ground. VSSD is joined to VSSA inside the macro |
+| VDDA, VSSA | supply | 3.0 to 3.6 V | Analog supply and ground. VSSA is also the logic ground, so there is no separate logic ground pin |
+| VDDD | supply | 1.08 to 1.32 V | Logic supply |
 | INP, INN | input | 0 to 1 V | Differential analog input, common mode 0.5 V, full scale ±1 V |
 | VREF | input | 1.0 V | DAC and test-stimulus reference. It carries only switched charge |
 | VREFT | input | 1.0 V | Feeds the trim divider (about 50 µA). Tie it to the VREF source on its own path |
 | CLK | input | VDDD | 2.56 MHz master clock. High samples (PH1), low integrates (PH2), and the falling edge is the sampling instant |
-| RST_N | input | VDDD | Resets the stimulus generator, active low |
-| TEST_EN | input | VDDD | High selects test mode: the sampling capacitors take the stimulus instead of INP and INN |
-| LEVEL[2:0] | input | VDDD | Stimulus level. Code 0 is the zero-mean idle pattern, codes 1 to 7 are tones at -3 dBFS and 3 dB lower each step (code 2 is -6 dBFS) |
-| FSEL | input | VDDD | Stimulus tone, 0 for fs/1024 (2.5 kHz) and 1 for fs/256 (10 kHz) |
-| DELAY[3:0] | input | VDDD | Delay of half B's stimulus behind half A's, 0 to 15 clocks |
+| TEST_EN | input | VDDD | High selects test mode: the halves of the sampling capacitors take STIM_A and STIM_B instead of INP and INN |
+| STIM_A | input | VDDD | Test stimulus for half A of each sampling capacitor, from the stimulus generator's STIM_A |
+| STIM_B | input | VDDD | Test stimulus for half B of each sampling capacitor, from the stimulus generator's STIM_B |
 | TRIM[5:0] | input | VDDD | Offset trim, sign and magnitude. TRIM[5] is the sign and TRIM[4:0] the magnitude in 0.5 mV steps |
 | BS | output | VDDD | Bitstream, one bit a clock, valid late in PH2 |
 
-The stimulus generator's registers change on the rising edge of CLK, so its outputs settle through the whole sampling phase before the falling edge fixes the sample. A change of LEVEL or FSEL restarts the tone, and the generator's outputs stay low while TEST_EN is low.
+### Stimulus generator
+
+The stimulus generator (rtl/stimgen.sv) is a separate logic block on sg13g2_stdcell at VDDD, placed and routed on its own outside the kowsig netlist, and its two outputs drive the macro's STIM_A and STIM_B. Connect its CLK and TEST_EN to the same signals as the macro's.
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| CLK | input | VDDD | The macro's 2.56 MHz clock |
+| RST_N | input | VDDD | Reset, active low |
+| TEST_EN | input | VDDD | High runs the stimulus |
+| LEVEL[2:0] | input | VDDD | Stimulus level. Code 0 is the zero-mean idle pattern, codes 1 to 7 are tones at -3 dBFS and 3 dB lower each step (code 2 is -6 dBFS) |
+| FSEL | input | VDDD | Stimulus tone, 0 for fs/1024 (2.5 kHz) and 1 for fs/256 (10 kHz) |
+| DELAY[3:0] | input | VDDD | Delay of STIM_B behind STIM_A, 0 to 15 clocks |
+| STIM_A | output | VDDD | Stimulus bit for half A, to the macro's STIM_A |
+| STIM_B | output | VDDD | STIM_A delayed by DELAY clocks, to the macro's STIM_B |
+
+The generator's registers change on the rising edge of CLK, so its outputs settle through the whole sampling phase before the falling edge fixes the sample. A change of LEVEL or FSEL restarts the tone, and the generator's outputs stay low while TEST_EN is low.
 
 ## Operating conditions
 
@@ -48,7 +63,7 @@ With TEST_EN high, half A of each sampling capacitor takes the generator's bit S
 
 ### Offset trim
 
-Hold TEST_EN high with LEVEL at 0, decimate BS long enough to resolve a quarter of a trim step, and search TRIM over its 63 codes. The cocotb tester in tester/ does this on the model: it averages 16 consecutive sinc2 outputs a code (2,175 bits, at most 0.06 mV of error), takes the sign from code 0, and then sets the magnitude bits one by one. The code found is then held on TRIM. In CI the trim bench measures the tester's code and its neighbours on transistors and fails when the code nearest zero lies more than one code away; the drift from -40 to 105 C at that code is measured by `make trim SEED=N`, which CI no longer runs (since commit 9213c35), so the drift figure below comes from the run of c40d2f6.
+Hold TEST_EN high with LEVEL at 0, decimate BS long enough to resolve a quarter of a trim step, and search TRIM over its 63 codes. The cocotb tester in tester/ does this on the model: it averages 16 consecutive sinc2 outputs a code (2,175 bits, at most 0.06 mV of error), takes the sign from code 0, and then sets the magnitude bits one by one. It then measures the next code beyond the last one that keeps code 0's sign, and keeps whichever of the two reads nearer zero. You need this last comparison, because the trim units are not exactly binary and the steps between adjacent codes are uneven. The tester holds DELAY at 7 throughout. The code found is then held on TRIM. In CI the trim bench measures the tester's code and its neighbours on transistors and fails when the code nearest zero lies more than one code away; the drift from -40 to 105 C at that code is measured by `make trim SEED=N`, which CI no longer runs (since commit 9213c35), so the drift figure below comes from the run of c40d2f6.
 
 ## Performance
 
@@ -69,6 +84,8 @@ Key figures over the three corners, from the CI run of commit 01123a8 (`.ci/run`
 | Test-mode tone gain error | 0.0019 dB at tt (limit 0.1 dB) | extracted |
 | Test-mode gap at -6 dBFS, DELAY 7 | 4.42 dB at tt, 3.27 at ss_cold, 3.13 at ff_hot (limit 3 dB, missed at every corner) | model |
 | Model against transistors, integrator 1 rms swing | within 0.011 to 0.151 % (limit 5 %) | model and extracted |
+
+The offset after trim holds for the code that the tester finds on the model from the offset measured on transistors in normal mode with the input shorted. The model adds the same offset in both modes. On transistors, test mode reads a slightly different offset, which the model does not carry, so a part trimmed through test mode can keep more residual than these figures.
 
 ## Results at every corner
 
@@ -140,5 +157,5 @@ Integrator 1 is drawn from the kit's PCells by layout/integ1.py (`make layout`).
 - The stimulus generator's error lies on harmonics of its tone. Test mode therefore measures SNR, not the modulator's distortion: at 2.5 kHz the generator's harmonics set the test-mode SNDR about 6 dB under normal mode.
 - The model's noise is an estimate. It comes from `.noise` of integrator 1 with its switches held in PH1 and in PH2, because ngspice has no periodic noise analysis.
 - The model extrapolates OTA1's gain beyond 0.8 V a side along its fall from 0.4 to 0.8 V, because no bench measures it there. Its comparator offset comes from a servo deck without mismatch, so it is the systematic offset only (0.0000 mV at each corner in the model bench of the CI run of commit 01123a8, resolved to half a servo step, 0.025 mV, on the schematic comparator).
-- The tester's code can be one LSB off the best code, because the trim units are not exactly binary (bits 0 to 2 weigh 0.58 to 0.62 mV a unit, bits 3 and 4 0.53 mV) and the tester models the trim as a straight line through codes ±31. The residual stays under 0.4 mV.
+- The tester's code can be one LSB off the best code, because the trim units are not exactly binary (bits 0 to 2 weigh 0.58 to 0.62 mV a unit, bits 3 and 4 0.53 mV) and the tester models the trim as a straight line through codes ±31. The residual stays under 0.4 mV at the code found from the normal-mode offset. On transistors, test mode reads a slightly different offset, which the model does not carry, so a part trimmed through test mode can keep more residual than this.
 - Only integrator 1 is drawn. The other blocks are simulated as schematics with estimated wire loads.

@@ -54,8 +54,8 @@ Integrator 1 is drawn, and every row simulates its extraction (capacitance only)
 | power | at most 1.6 mW | 1.235 mW (1.183 mW from VDDA, 0.052 mW from the references) | tt, 0.05 V | extracted |
 | test_mode_tone | at most 0.1 dB | 0.0019 dB | tt | extracted |
 | trim_range_up, trim_range_down, trim_residual, trim_drift (stretch) | at least 15 mV, at least 15 mV, at most 1 mV, at most 1 mV | reach up 17.13 to 17.23 mV, reach down 16.82 to 16.90 mV, residual 0.05 to 0.40 mV at the cocotb tester's code, every sample measured; drift 0.07 to 0.38 mV in the CI run of commit c40d2f6, and since commit 9213c35 the drift runs in `make trim` only (signoff/pending) | tt, six samples | extracted, tester on the model |
-| sndr | at least 78 dB | 80.8 dB (81.0 at ss_cold, 81.4 at ff_hot); ideal-loop SQNR 83.4 dB | tt | model |
-| test_mode_gap, test_mode_gap_stretch | at most 3 dB, at most 1.8 dB | 4.42 dB (3.27 at ss_cold, 3.13 at ff_hot), missed at every corner and listed in signoff/pending | tt | model |
+| sndr | at least 78 dB | 80.8 dB (81.0 at ss_cold, 81.4 at ff_hot), mean of three noise seeds, standard error 0.22 to 0.38 dB (`make model` at each corner, commit 9bd5efd); ideal-loop SQNR 83.4 dB | tt | model |
+| test_mode_gap, test_mode_gap_stretch | at most 3 dB, at most 1.8 dB | 4.42 dB (3.27 at ss_cold, 3.13 at ff_hot), mean of three noise seeds, standard error 0.07, 0.22 and 0.76 dB (`make model` at each corner, commit 9bd5efd), missed at every corner and listed in signoff/pending | tt | model |
 | model_agreement | at most 5 % | 0.151 % at tt and -0.7 V; 0.011 to 0.107 % at the other eight points | tt, -0.7 V | model against extracted |
 | stimgen_bench, stimgen_reset | 0 failures, 0 unknown outputs | 0 and 0 (82,290 clocks against the reference model, five reset runs) | none | RTL, Icarus |
 | stimgen_route | 0 | 0 | slow and fast Liberty | routed layout |
@@ -167,10 +167,13 @@ The runs that led here, each recorded in the design note "CI time-out with the e
 | 9213c35 | The trim bench checks the tester's code against its neighbours in place of a bisection and leaves the drift to `make trim`; layout builds take a lock | Green but for a stale pending row in 2,634 s on a faster host (below); commit 38f2bf9 fixed the row |
 | 38f2bf9 | The drift's pending row becomes a project row | The project's CI passed it in 2,898 s |
 | 01123a8 | The model bench measures PH1 noise with .noise and the comparator's offset with a servo deck | Green in 2,592 s (below) |
+| 9bd5efd | Datasheet changes only | Green in 5,362 s on a slower host (below) |
 
 The project's CI did not finish commit c40d2f6 within its 7,200 s, so the host it ran on was no faster than the one that ran the clean-clone run of that commit. Commit 9213c35 then cut the trim samples: the six samples took 281 to 308 s of ngspice CPU each, against 1,733 to 1,764 s in the run of c40d2f6, and the planted faults took 230 s, against 731 s. Its clean-clone run (`.ci/run` with an empty HOME, 2026-12-22, nothing else on the machine) ended in 2,634 s (44 minutes), with 18,289 s of user CPU; the conversion records took 2,022 to 2,115 s of ngspice and the test-mode record 2,361 s, 7.4 to 8.7 s of wall time a clock, against 22 to 24 s in the run of c40d2f6. That run failed only on the pending row for the drift, because signoff fails no stretch row that gives no figure; the row became a project row (commit 38f2bf9), and the project's CI passed that commit in 2,898 s (48 minutes). The records took about a third of their wall time of the run before, with the same decks and fewer CPU-minutes of trim beside them, so the host was faster that day, and the run time depends on the host more than on these changes. Scaling the run of c40d2f6 by the CPU that the trim change removes gives about 105 minutes on a host as slow as the one that ran it. A shorter conversion record is no way out: on the ideal loop (`tclsh scripts/sinc2_resolution.tcl`, 181 DC inputs from -0.9 to 0.9 V, model, 2026-12-22) one sinc2 output of ratio 64, from a 128-clock record, errs by up to 5.96 mV (rms 0.89 mV), beyond the 3 mV limit, where the ratio-128 window of 255 bits errs by up to 0.96 mV (rms 0.18 mV).
 
 The clean-clone run of commit 01123a8 (`.ci/run` with an empty HOME, 2026-12-22, nothing else on the machine) ended with exit code 0 in 2,592 s (43 minutes), with 17,538 s of user CPU; signoff reported 2,205 s for the macro's rows and 346 s for its four planted faults. The conversion records took 1,898 to 2,006 s of ngspice and the test-mode record 2,202 s, and the trim samples 249 to 271 s of ngspice CPU each. The model bench's two new decks add little: under CI's load the comparator's servo deck took 198 to 277 s of wall time and the PH1 noise deck 9 to 17 s, and the whole model bench 587 to 676 s a corner. The planted faults take longer than the 230 s of the run of 9213c35 because the Ci1 fault reruns the model bench at three corners. The same change ran once before as commit f24c22e, whose machine was shut down before it landed, so that commit is not in the history: its clean-clone run ended green in 3,580 s with the same figures, its conversion records taking 2,749 to 2,903 s of ngspice, so the host's speed moved the run time by about 40 % between two runs of the same decks.
+
+The clean-clone run of commit 9bd5efd, which changed only the datasheet (`.ci/run` with an empty HOME, 2026-12-23, nothing else on the machine), ended with exit code 0 in 5,362 s (89 minutes), with 37,493 s of user CPU against 17,538 s for the same decks in the run of 01123a8. signoff reported 4,597 s for the macro's rows and 707 s for its four planted faults, and 967 s for integrator 1's rows. `tclsh scripts/results_table.tcl` on that run's values printed the same table as the datasheet's, which comes from the run of 01123a8, but for the hand-written drift row, and the verdicts were the same, so the doubled CPU points to a slower host. That run met the 90 minutes by under a minute.
 
 Next steps: a faster solver setting for the records (reltol 1e-3 or trtol 14 halve the time points but stalled on clock edges; the stall was reproduced at the same instant in two runs, and the kit's PSP 103 source has no `$limit` for ngspice to limit Newton steps with, but the failing device was not found), the settle bench with merged fingers, and a shorter model bench block run in the conversion records.
 
@@ -186,6 +189,6 @@ Next steps: a faster solver setting for the records (reltol 1e-3 or trtol 14 hal
 | tester/ | The cocotb trim tester and its make_trim.tcl driver |
 | flow/ | ORFS configuration, SDC, corner reports and report readers of the stimulus generator |
 | scripts/ | Wire-load and finger-merging steps, measurement procedures (decimation, sine fit, offset from drift, power), deck helpers, trim search, plots, crossings and the slot trial |
-| signoff/ | The locked limits (copied unchanged), the configurations of the whole macro (models) and of integrator 1 (analog), and the pending list |
+| signoff/ | The locked limits (copied unchanged), the configurations of the whole macro (models) and of integrator 1 (analog), and the pending list. The locked limits of the drawn comparator and integrator 2 are copied too, but no configuration includes them until those blocks are drawn |
 | tests/ | Unit tests, tests/cases/ (inputs written here), tests/faults/ (planted-fault patches) |
 | doc/ | Datasheet with its curves, design-review record, crossings page, design notes and the plots of this page |

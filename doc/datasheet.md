@@ -71,7 +71,7 @@ Key figures over the three corners, from the CI run of commit 01123a8 (`.ci/run`
 
 | Quantity | Value | Source |
 |---|---|---|
-| SNDR at -3 dBFS, 10 kHz band | 80.8 dB at tt, 81.0 at ss_cold, 81.4 at ff_hot (limit 78 dB) | model |
+| SNDR at -3 dBFS, 10 kHz band | 80.8 dB at tt, 81.0 at ss_cold, 81.4 at ff_hot, mean of three noise seeds (limit 78 dB) | model |
 | Ideal-loop SQNR at -3 dBFS | 83.4 dB | model, ideal parameters |
 | Noise estimate in band | 17.4 uV at tt, 14.7 at ss_cold, 20.7 at ff_hot | `.noise` in PH1 and PH2, an estimate |
 | DC conversion error (one 256-bit sinc2 window) | 0.54 to 1.20 mV over -0.7 to 0.6 V (limit 3 mV) | extracted |
@@ -82,8 +82,10 @@ Key figures over the three corners, from the CI run of commit 01123a8 (`.ci/run`
 | Offset after trim at the tester's code | 0.05 to 0.40 mV (limit 1 mV) | extracted, six samples |
 | Offset drift from -40 to 105 C at that code | 0.07 to 0.38 mV (stretch limit 1 mV), CI run of commit c40d2f6; now measured by `make trim` only | extracted, six samples |
 | Test-mode tone gain error | 0.0019 dB at tt (limit 0.1 dB) | extracted |
-| Test-mode gap at -6 dBFS, DELAY 7 | 4.42 dB at tt, 3.27 at ss_cold, 3.13 at ff_hot (limit 3 dB, missed at every corner) | model |
+| Test-mode gap at -6 dBFS, DELAY 7 | 4.42 dB at tt, 3.27 at ss_cold, 3.13 at ff_hot, mean of three noise seeds (limit 3 dB, missed at every corner) | model |
 | Model against transistors, integrator 1 rms swing | within 0.011 to 0.151 % (limit 5 %) | model and extracted |
+
+Each model SNDR and gap is the mean of three noise seeds, and its standard error, from the spread of the seeds in `make model` at each corner on a fresh clone of commit 9bd5efd (2026-12-23, the same means as the CI run), is 0.22, 0.35 and 0.38 dB for SNDR and 0.07, 0.22 and 0.76 dB for the gap at tt, ss_cold and ff_hot. The miss at ff_hot therefore lies within one standard error of the limit, and the 10 kHz gap comes from one seed.
 
 The offset after trim holds for the code that the tester finds on the model from the offset measured on transistors in normal mode with the input shorted. The model adds the same offset in both modes. On transistors, test mode reads a slightly different offset, which the model does not carry, so a part trimmed through test mode can keep more residual than these figures.
 
@@ -153,7 +155,7 @@ Integrator 1 is drawn from the kit's PCells by layout/integ1.py (`make layout`).
 
 ## Limitations
 
-- The test-mode gap misses its 3 dB limit on the model at tt (4.42 dB), ss_cold (3.27 dB) and ff_hot (3.13 dB). In test mode the three-level input steps integrator 1 by up to 1 V a clock and takes it to 1.9 to 2.3 V differential, beyond the 1.6 V that OTA1's ±0.8 V a side allows. No generator NTF tried moves that peak, so a fix needs a change of the test-mode input network or of the loop's scaling. Use test mode for SNR screening and offset trim with this in mind.
+- The test-mode gap misses its 3 dB limit on the model at tt (4.42 dB), ss_cold (3.27 dB) and ff_hot (3.13 dB), with standard errors of 0.07, 0.22 and 0.76 dB. In test mode the three-level input steps integrator 1 by up to 1 V a clock and takes it to 1.9 to 2.3 V differential, beyond the 1.6 V that OTA1's ±0.8 V a side allows. No generator NTF tried moves that peak, so a fix needs a change of the test-mode input network or of the loop's scaling. Use test mode for SNR screening and offset trim with this in mind.
 - The stimulus generator's error lies on harmonics of its tone. Test mode therefore measures SNR, not the modulator's distortion: at 2.5 kHz the generator's harmonics set the test-mode SNDR about 6 dB under normal mode.
 - The model's noise is an estimate. It comes from `.noise` of integrator 1 with its switches held in PH1 and in PH2, because ngspice has no periodic noise analysis.
 - The model extrapolates OTA1's gain beyond 0.8 V a side along its fall from 0.4 to 0.8 V, because no bench measures it there. Its comparator offset comes from a servo deck without mismatch, so it is the systematic offset only (0.0000 mV at each corner in the model bench of the CI run of commit 01123a8, resolved to half a servo step, 0.025 mV, on the schematic comparator).
